@@ -1,0 +1,46 @@
+* celgm gm*R read at TESTI: codes 7, 8 and 9 with the tester at 0.8 V
+.include ../spice/celgm.spice
+.include ../spice/celgm_core.spice
+.include ../spice/celgm_ota.spice
+.include ../spice/celgm_startup.spice
+.include ../spice/celgm_bank.spice
+.include ../spice/celgm_test.spice
+.include ../build/spice/celgm_decode.spice
+.include loads.inc
+.param vdd=1.2 vtesti=0.8
+.options method=gear reltol=1e-5 abstol=1e-14
+
+* SUPPLY, 0 TO VDD IN 10 US THROUGH 1 OHM
+Vsupply supply 0 pwl(0 0 10u {vdd})
+Rsupply supply vdd 1
+Vss vss 0 0
+
+* CONTROLS THROUGH 1 KOHM, 5 NS EDGES
+Vpd pd_drive vss 0
+Rpd pd_drive pd 1k
+Vtsel3 tsel3_drive vss pwl(0 0 22u 0 22.005u {vdd} 40.1u {vdd} 40.105u 0)
+Rtsel3 tsel3_drive tsel3 1k
+Vtsel2 tsel2_drive vss pwl(0 0 12u 0 12.005u {vdd} 22u {vdd} 22.005u 0)
+Rtsel2 tsel2_drive tsel2 1k
+Vtsel1 tsel1_drive vss pwl(0 0 12u 0 12.005u {vdd} 22u {vdd} 22.005u 0)
+Rtsel1 tsel1_drive tsel1 1k
+Vtsel0 tsel0_drive vss pwl(0 0 12u 0 12.005u {vdd} 22u {vdd} 22.005u 0 32u 0 32.005u {vdd} 40.1u {vdd} 40.105u 0)
+Rtsel0 tsel0_drive tsel0 1k
+
+Xdut vdd vss pd tsel3 tsel2 tsel1 tsel0 testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q celgm
+
+.tran 10n 40u
+.control
+set wr_singlescale
+set wr_vecnames
+save vam_tail_i1#branch vam_tail_i2#branch vam_tail_q1#branch vam_tail_q2#branch vam_dac_i#branch vam_dac_q#branch vam_testi#branch
+run
+let i_tail_i1 = i(vam_tail_i1)
+let i_tail_i2 = i(vam_tail_i2)
+let i_tail_q1 = i(vam_tail_q1)
+let i_tail_q2 = i(vam_tail_q2)
+let i_dac_i = i(vam_dac_i)
+let i_dac_q = i(vam_dac_q)
+let i_testi = i(vam_testi)
+wrdata gmr.txt i_testi i_tail_i1
+.endc

@@ -1,0 +1,51 @@
+* celgm OTA loop around the core, broken at VP by a Tian probe
+.include ../spice/celgm_core.spice
+.include ../spice/celgm_ota.spice
+.include ../spice/celgm_startup.spice
+.include ../spice/celgm_bank.spice
+.include ../spice/celgm_test.spice
+.include ../build/spice/celgm_decode.spice
+.include loads.inc
+.param vdd=1.2 vtesti=0.65
+
+Vsupply vdd 0 {vdd}
+Vss vss 0 0
+Vpd pd vss 0
+Vtsel3 tsel3 vss 0
+Vtsel2 tsel2 vss 0
+Vtsel1 tsel1 vss 0
+Vtsel0 tsel0 vss 0
+
+* BLOCKS AS IN CELGM, OTA OUTPUT ON VPO
+Xdecode vdd vss pd tsel3 tsel2 tsel1 tsel0 run run_n pin1 pin2 pin3 pin4 pin5 pin6 pin1_n pin2_n pin3_n pin4_n pin5_n pin6_n tst1 tst2 tst3 tst4 tst5 tst6 tst1_n tst2_n tst3_n tst4_n tst5_n tst6_n rep rep_n dump dump_n fwd fwd_n rev rev_n ref ref_n step step_n celgm_decode
+Xcore vdd vss vp a b run run_n celgm_core
+Xota vdd vss b a vpo run_n celgm_ota
+Xstartup vdd vss vp a run run_n celgm_startup
+Xbank vdd vss vp run run_n s1 s2 s3 s4 s5 s6 s7 s8 celgm_bank
+Xtest vdd vss vp testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q s1 s2 s3 s4 s5 s6 s7 s8 run run_n pin1 pin2 pin3 pin4 pin5 pin6 pin1_n pin2_n pin3_n pin4_n pin5_n pin6_n tst1 tst2 tst3 tst4 tst5 tst6 tst1_n tst2_n tst3_n tst4_n tst5_n tst6_n rep rep_n dump dump_n fwd fwd_n rev rev_n ref ref_n step step_n celgm_test
+Cw_vp vp vss 20f
+
+* TIAN PROBE: SERIES SOURCE FROM VPO TO VP, CURRENT INTO VPO
+Vprobe vp vpo dc 0 ac 0
+Iprobe vss vpo dc 0 ac 0
+
+.nodeset v(vp)={vdd-0.67} v(vpo)={vdd-0.67} v(a)=0.45 v(b)=0.45
+.control
+op
+let core = i(vam_tail_i1)
+alter vprobe acmag=1
+ac dec 40 1k 1g
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1k 1g
+let v1 = ac1.v(vp)
+let i2 = ac2.i(vprobe)
+let re_v1 = real(v1)
+let im_v1 = imag(v1)
+let re_i2 = real(i2)
+let im_i2 = imag(i2)
+let i_tail_i1 = re_v1*0 + core
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt re_v1 im_v1 re_i2 im_i2 i_tail_i1
+.endc

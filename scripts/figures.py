@@ -1,0 +1,233 @@
+"""Figures of the celgm benches, computed from the waveforms that each deck writes with wrdata."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+OUTPUTS = ["tail_i1", "tail_i2", "tail_q1", "tail_q2", "dac_i", "dac_q"]
+NOMINAL_UA = 20.0
+STEP_RATIO = 20  # N, so that R_t = R / N with R = 2 R_S
+LEAST_CORE_UA = 5.0
+POWER_DOWN_S = 31e-6  # the top bench asserts pd here
+RELEASE_S = 50e-6  # and releases it here
+
+
+class BenchError(Exception):
+    """A waveform file that is missing, garbled or shows a dead circuit."""
+
+
+# READING
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no such waveform file; did the deck run its wrdata line?")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BenchError(f"{path}: fewer than two rows of data")
+    names = lines[0]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise BenchError(f"{path}: unparsed number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise BenchError(f"{path}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(rows)):
+        raise BenchError(f"{path}: a value is not finite")
+    return {name.lower(): rows[:, column] for column, name in enumerate(names)}
+
+
+def column(table, name):
+    try:
+        return table[name.lower()]
+    except KeyError:
+        raise BenchError(f"the waveforms hold no vector {name}") from None
+
+
+# MEASUREMENTS
+
+def window_mean(time, value, start, stop):
+    """Time average of value between start and stop (trapezoids on the simulator's own steps)."""
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise BenchError(f"window {start:g} to {stop:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    y = np.interp(t, time, value)
+    return float(np.trapezoid(y, t) / (stop - start))
+
+
+def settling_time(time, signals, finals, t0, band=0.05, after=None, until=None):
+    """Last time any signal lies outside final x (1 +- band), less t0, and 0 when that was before t0.
+
+    Only samples from 'after' to 'until' are looked at (the event and the next one); a signal
+    that never enters its band is unsettled and gives the window's end.
+    """
+    after = time[0] if after is None else after
+    until = time[-1] if until is None else until
+    last = -math.inf
+    for signal, final in zip(signals, finals):
+        if not final > 0:
+            raise BenchError(f"final current {final:g} is not positive, so the circuit never ran")
+        outside = (np.abs(signal - final) > band * final) & (time >= after) & (time <= until)
+        if outside.any():
+            last = max(last, time[np.nonzero(outside)[0][-1]])
+    return max(0.0, last - t0)
+
+
+def worst_error_pct(measured, reference):
+    """Largest |measured/reference - 1| in percent, over paired values."""
+    if len(measured) != len(reference) or not len(measured):
+        raise BenchError("measured and reference values do not pair up")
+    return max(100 * abs(m / r - 1) for m, r in zip(measured, reference))
+
+
+def spread_pct(values):
+    """Largest deviation of one value from the mean of all, in percent."""
+    mean = sum(values) / len(values)
+    return max(100 * abs(value / mean - 1) for value in values)
+
+
+def gm_r(current_plus, current_minus, current_ref, ratio=STEP_RATIO):
+    """gm*R from three TESTI currents: N (I7 - I8) / I9."""
+    if not current_ref > 0:
+        raise BenchError(f"the test reference current {current_ref:g} A is not positive")
+    return ratio * (current_plus - current_minus) / current_ref
+
+
+def tian_loop_gain(v_load_voltage_run, i_probe_current_run):
+    """Loop gain at a Tian probe: a series source from driver to load and a current source into the driver side.
+
+    The first run drives the series source (1 V), the second the current source (1 A);
+    T = 1 / (v_load(1) - i_probe(2)) - 1, with i_probe the current in the series source from load to driver.
+    """
+    return 1 / (v_load_voltage_run - i_probe_current_run) - 1
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees and crossover in Hz of a negative-feedback loop gain (positive at DC)."""
+    magnitude = np.abs(gain)
+    if not magnitude[0] > 1:
+        raise BenchError(f"loop gain {magnitude[0]:g} at the lowest frequency is not above 1")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    below = np.nonzero(magnitude < 1)[0]
+    if not len(below):
+        raise BenchError("the loop gain never falls below 1 in the swept range")
+    k = below[0]
+    share = math.log(magnitude[k - 1]) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    crossover = math.exp(math.log(frequency[k - 1]) + share * (math.log(frequency[k]) - math.log(frequency[k - 1])))
+    phase_at = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return 180 + phase_at, crossover
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def require_running(current_ua, what="core"):
+    if not current_ua > LEAST_CORE_UA:
+        raise BenchError(f"{what} current {current_ua:.3g} uA: the core sits at zero")
+
+
+# BENCHES
+
+def bench_top(folder, corner_vdd):
+    table = read_table(folder / "top.txt")
+    time = column(table, "time")
+    currents = [column(table, f"i_{name}") * 1e6 for name in OUTPUTS]
+    supply = column(table, "i_supply") * 1e6
+    t0 = 10e-6 * 1.08 / corner_vdd
+
+    final = [window_mean(time, current, 28e-6, 30e-6) for current in currents]
+    require_running(min(final), "smallest output")
+    say("startup_us", 1e6 * settling_time(time, currents, final, t0, after=0.0, until=POWER_DOWN_S))
+    say("final_ua", min(final))
+    say("output_error_pct", worst_error_pct(final, [NOMINAL_UA] * len(final)))
+    say("output_spread_pct", spread_pct(final))
+    say("idd_ua", window_mean(time, supply, 28e-6, 30e-6))
+    say("idd_pd_ua", window_mean(time, supply, 46e-6, 48e-6))
+    for name in ("core", "ota", "startup", "bank", "test"):
+        key = f"i_{name}"
+        if key in table:
+            say(f"pd_{name}_ua", window_mean(time, table[key] * 1e6, 46e-6, 48e-6))
+    say("ota_tail_vds", window_mean(time, column(table, "v_ota_tail"), 28e-6, 30e-6))
+    say("restart_us", 1e6 * settling_time(time, currents, final, RELEASE_S, after=RELEASE_S))
+
+
+def bench_gmr(folder):
+    table = read_table(folder / "gmr.txt")
+    time, testi = column(table, "time"), column(table, "i_testi")
+    require_running(1e6 * window_mean(time, column(table, "i_tail_i1"), 18e-6, 20e-6), "tail_i1")
+    current_plus = window_mean(time, testi, 18e-6, 20e-6)
+    current_minus = window_mean(time, testi, 28e-6, 30e-6)
+    current_ref = window_mean(time, testi, 38e-6, 40e-6)
+    say("i7_ua", 1e6 * current_plus)
+    say("i8_ua", 1e6 * current_minus)
+    say("i9_ua", 1e6 * current_ref)
+    say("gmr", gm_r(current_plus, current_minus, current_ref))
+
+
+def bench_testi(folder):
+    table = read_table(folder / "testi.txt")
+    time, testi = column(table, "time"), column(table, "i_testi")
+    own = [window_mean(time, column(table, f"i_{name}"), 18e-6, 20e-6) for name in OUTPUTS]
+    require_running(1e6 * min(own), "smallest output")
+    selected = [window_mean(time, testi, 18e-6 + 5e-6 * k, 20e-6 + 5e-6 * k) for k in range(1, 7)]
+    for name, current in zip(OUTPUTS, selected):
+        say(f"testi_{name}_ua", 1e6 * current)
+    say("error_pct", worst_error_pct(selected, own))
+
+
+def bench_mismatch(folder):
+    table = read_table(folder / "mismatch.txt")
+    time = column(table, "time")
+    first = window_mean(time, column(table, "i_tail_i1"), 18e-6, 20e-6)
+    last = window_mean(time, column(table, "i_dac_q"), 18e-6, 20e-6)
+    require_running(1e6 * min(first, last), "output")
+    say("delta_pct", 200 * (first - last) / (first + last))
+
+
+def bench_loop(folder):
+    table = read_table(folder / "loop.txt")
+    frequency = column(table, "frequency")
+    gain = tian_loop_gain(column(table, "re_v1") + 1j * column(table, "im_v1"),
+                          column(table, "re_i2") + 1j * column(table, "im_i2"))
+    margin, crossover = phase_margin(frequency, gain)
+    say("dc_gain_db", 20 * math.log10(abs(gain[0])))
+    say("crossover_mhz", crossover / 1e6)
+    say("pm_deg", margin)
+
+
+def bench_linereg(folder):
+    table = read_table(folder / "linereg.txt")
+    time = column(table, "time")
+    low = [window_mean(time, column(table, f"i_{name}"), 18e-6, 20e-6) for name in OUTPUTS]
+    high = [window_mean(time, column(table, f"i_{name}"), 48e-6, 50e-6) for name in OUTPUTS]
+    require_running(1e6 * min(low), "smallest output")
+    say("change_pct", worst_error_pct(high, low))
+
+
+BENCHES = {"top": bench_top, "gmr": bench_gmr, "testi": bench_testi, "mismatch": bench_mismatch,
+           "loop": bench_loop, "linereg": bench_linereg}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: figures.py {{{','.join(BENCHES)}}} (with SIGNOFF_DIR set)")
+    if "SIGNOFF_DIR" not in os.environ:
+        raise SystemExit("SIGNOFF_DIR is not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        if argv[1] == "top":
+            BENCHES["top"](folder, float(os.environ["SIGNOFF_VDD"]))
+        else:
+            BENCHES[argv[1]](folder)
+    except BenchError as error:
+        raise SystemExit(f"figures.py {argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,100 @@
+import importlib.util
+import json
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("netlist_to_spice", ROOT / "scripts" / "netlist_to_spice.py")
+netlist_to_spice = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(netlist_to_spice)
+
+PORTS = "vdd vss en sel1 sel0 hit hit_n pin1_n pin2_n".split()
+
+
+def run(netlist, output, ports=PORTS, kit=CASES / "decode_kit.spice"):
+    return netlist_to_spice.main(
+        [str(netlist), "--kit", str(kit), "--top", "tiny", "--ports", *ports, "-o", str(output)])
+
+
+def edited_case(tmp_path, edit):
+    netlist = json.loads((CASES / "decode_small.json").read_text())
+    edit(netlist["modules"]["tiny"])
+    path = tmp_path / "decode_small.json"
+    path.write_text(json.dumps(netlist))
+    return path
+
+
+def cell(module, number):
+    return module["cells"][f"$abc$10$auto$blifparse.cc:397:parse_blif${number}"]
+
+
+# KNOWN ANSWER
+
+def test_small_netlist_converts_exactly(tmp_path):
+    output = tmp_path / "tiny.spice"
+    assert run(CASES / "decode_small.json", output) == 0
+    assert output.read_text() == (CASES / "decode_small.spice").read_text()
+
+
+def test_kit_pin_order_comes_from_subckt_lines():
+    kit = netlist_to_spice.read_kit((CASES / "decode_kit.spice").read_text(), "kit")
+    assert kit == {
+        "fake_nand2": ["Y", "A", "B", "VDD", "VSS"],
+        "fake_inv": ["A", "VSS", "Y", "VDD"],
+        "fake_nor2": ["Y", "A", "B", "VDD", "VSS"],
+    }
+
+
+# FAILURES
+
+def test_cell_missing_from_kit_fails(tmp_path, capsys):
+    netlist = edited_case(tmp_path, lambda module: cell(module, 13).update(type="fake_or2"))
+    output = tmp_path / "tiny.spice"
+    assert run(netlist, output) == 1
+    assert "fake_or2" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_pin_missing_from_kit_fails(tmp_path, capsys):
+    netlist = edited_case(tmp_path, lambda module: cell(module, 12)["connections"].update(C=[2]))
+    assert run(netlist, tmp_path / "tiny.spice") == 1
+    assert "not in the kit's .subckt fake_inv" in capsys.readouterr().err
+
+
+def test_garbled_netlist_fails(tmp_path, capsys):
+    output = tmp_path / "tiny.spice"
+    assert run(CASES / "decode_garbled.json", output) == 1
+    assert "not valid JSON" in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    assert run(tmp_path / "absent.json", tmp_path / "tiny.spice") == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_constant_net_fails(tmp_path, capsys):
+    netlist = edited_case(tmp_path, lambda module: cell(module, 11)["connections"].update(B=["1"]))
+    assert run(netlist, tmp_path / "tiny.spice") == 1
+    assert "tied to constant" in capsys.readouterr().err
+
+
+def test_joined_ports_fail(tmp_path, capsys):
+    netlist = edited_case(tmp_path, lambda module: module["ports"]["hit"].update(bits=[2]))
+    assert run(netlist, tmp_path / "tiny.spice") == 1
+    assert "ports en and hit are the same net" in capsys.readouterr().err
+
+
+def test_port_order_must_match_module(tmp_path, capsys):
+    ports = [name for name in PORTS if name != "pin2_n"] + ["pin3_n"]
+    assert run(CASES / "decode_small.json", tmp_path / "tiny.spice", ports=ports) == 1
+    error = capsys.readouterr().err
+    assert "['pin3_n']" in error and "['pin2_n']" in error
+
+
+def test_missing_kit_subckt_lines_fail(tmp_path, capsys):
+    kit = tmp_path / "empty.spice"
+    kit.write_text("* no cells\n")
+    assert run(CASES / "decode_small.json", tmp_path / "tiny.spice", kit=kit) == 1
+    assert "no .subckt line" in capsys.readouterr().err
