@@ -29,11 +29,11 @@ Rtsel0 tsel0_drive tsel0 1k
 
 Xdut vdd vss pd tsel3 tsel2 tsel1 tsel0 testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q celgm
 
-.tran 10n 40u
+.tran 10n 40.2u
 .control
 set wr_singlescale
 set wr_vecnames
-save vam_tail_i1#branch vam_tail_i2#branch vam_tail_q1#branch vam_tail_q2#branch vam_dac_i#branch vam_dac_q#branch vam_testi#branch
+save xdut.xtest.da xdut.s7 vam_tail_i1#branch vam_tail_i2#branch vam_tail_q1#branch vam_tail_q2#branch vam_dac_i#branch vam_dac_q#branch vam_testi#branch
 run
 let i_tail_i1 = i(vam_tail_i1)
 let i_tail_i2 = i(vam_tail_i2)
@@ -42,5 +42,7 @@ let i_tail_q2 = i(vam_tail_q2)
 let i_dac_i = i(vam_dac_i)
 let i_dac_q = i(vam_dac_q)
 let i_testi = i(vam_testi)
-wrdata gmr.txt i_testi i_tail_i1
+let v_drain_a = v(xdut.xtest.da)
+let v_tail = v(xdut.s7)
+wrdata gmr.txt i_testi i_tail_i1 v_drain_a v_tail
 .endc

@@ -44,7 +44,7 @@ let re_v1 = real(v1)
 let im_v1 = imag(v1)
 let re_i2 = real(i2)
 let im_i2 = imag(i2)
-let i_tail_i1 = re_v1*0 + core
+let i_tail_i1 = re_v1*0 + op1.core
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt re_v1 im_v1 re_i2 im_i2 i_tail_i1

@@ -30,7 +30,7 @@ Rtsel0 tsel0_drive tsel0 1k
 
 Xdut vdd vss pd tsel3 tsel2 tsel1 tsel0 testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q celgm
 
-.tran 10n 20u
+.tran 10n 20.2u
 .control
 set wr_singlescale
 set wr_vecnames

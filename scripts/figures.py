@@ -149,10 +149,8 @@ def bench_top(folder, corner_vdd):
     say("output_spread_pct", spread_pct(final))
     say("idd_ua", window_mean(time, supply, 28e-6, 30e-6))
     say("idd_pd_ua", window_mean(time, supply, 46e-6, 48e-6))
-    for name in ("core", "ota", "startup", "bank", "test"):
-        key = f"i_{name}"
-        if key in table:
-            say(f"pd_{name}_ua", window_mean(time, table[key] * 1e6, 46e-6, 48e-6))
+    for name in ("core", "ota", "startup", "bank", "test", "decode"):
+        say(f"pd_{name}_ua", window_mean(time, column(table, f"i_{name}") * 1e6, 46e-6, 48e-6))
     say("ota_tail_vds", window_mean(time, column(table, "v_ota_tail"), 28e-6, 30e-6))
     say("restart_us", 1e6 * settling_time(time, currents, final, RELEASE_S, after=RELEASE_S))
 
@@ -168,6 +166,10 @@ def bench_gmr(folder):
     say("i8_ua", 1e6 * current_minus)
     say("i9_ua", 1e6 * current_ref)
     say("gmr", gm_r(current_plus, current_minus, current_ref))
+    drain, tail = column(table, "v_drain_a"), column(table, "v_tail")
+    windows = [(18e-6, 20e-6), (28e-6, 30e-6)]
+    say("pair_vds", min(window_mean(time, drain - tail, *window) for window in windows))
+    say("tail_v", min(window_mean(time, tail, *window) for window in windows))
 
 
 def bench_testi(folder):
@@ -195,6 +197,7 @@ def bench_loop(folder):
     frequency = column(table, "frequency")
     gain = tian_loop_gain(column(table, "re_v1") + 1j * column(table, "im_v1"),
                           column(table, "re_i2") + 1j * column(table, "im_i2"))
+    require_running(1e6 * column(table, "i_tail_i1")[0], "tail_i1")
     margin, crossover = phase_margin(frequency, gain)
     say("dc_gain_db", 20 * math.log10(abs(gain[0])))
     say("crossover_mhz", crossover / 1e6)

@@ -112,17 +112,24 @@ def test_read_table_missing_and_garbled(tmp_path):
         figures.read_table(tmp_path / "narrow.txt")
 
 
-def test_gmr_bench_from_waveforms(tmp_path, capsys):
+@pytest.mark.parametrize("first, second", [(0.80, 0.75), (0.75, 0.80)])
+def test_gmr_bench_from_waveforms(tmp_path, capsys, first, second):
     time = np.linspace(0, 40e-6, 4001)
     testi = np.where(time < 22e-6, 10.6e-6, np.where(time < 32e-6, 9.4e-6, 20e-6))
-    write(tmp_path / "gmr.txt", ["time", "i_testi", "i_tail_i1"], [time, testi, time * 0 + 20e-6])
+    drain = np.where(time < 22e-6, first, second)
+    write(tmp_path / "gmr.txt", ["time", "i_testi", "i_tail_i1", "v_drain_a", "v_tail"],
+          [time, testi, time * 0 + 20e-6, drain, time * 0 + 0.4])
     figures.bench_gmr(tmp_path)
-    assert "gmr = 1.2\n" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "gmr = 1.2\n" in out
+    assert "pair_vds = 0.35\n" in out
+    assert "tail_v = 0.4\n" in out
 
 
 def test_gmr_bench_with_dead_core_fails(tmp_path):
     time = np.linspace(0, 40e-6, 401)
-    write(tmp_path / "gmr.txt", ["time", "i_testi", "i_tail_i1"], [time, time * 0 + 1e-6, time * 0])
+    write(tmp_path / "gmr.txt", ["time", "i_testi", "i_tail_i1", "v_drain_a", "v_tail"],
+          [time, time * 0 + 1e-6, time * 0, time * 0, time * 0])
     with pytest.raises(figures.BenchError):
         figures.bench_gmr(tmp_path)
 
@@ -132,3 +139,11 @@ def test_settling_ignores_samples_outside_the_window():
     signal = step(time, 9e-6, 20.0) * (time <= 31e-6)
     assert figures.settling_time(time, [signal], [20.0], t0=9e-6, until=31e-6) < 1e-6
     assert figures.settling_time(time, [signal], [20.0], t0=9e-6) > 30e-6
+
+
+def test_loop_bench_with_dead_core_fails(tmp_path):
+    frequency = np.logspace(3, 9, 61)
+    write(tmp_path / "loop.txt", ["frequency", "re_v1", "im_v1", "re_i2", "im_i2", "i_tail_i1"],
+          [frequency, frequency * 0 + 0.01, frequency * 0, frequency * 0 - 0.01, frequency * 0, frequency * 0])
+    with pytest.raises(figures.BenchError):
+        figures.bench_loop(tmp_path)

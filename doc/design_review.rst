@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete cases through it at the worst
+corners. A second reading of the plan and the specification added DR8 and DR9. Each finding below was
+fixed in the plan or in the circuit, and each names the run or test that covers it. A run named here is
+a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by ``signoff run`` in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run or test
+   * - DR1
+     - The gm·R equations left out M2's body effect, so the first operating point (K = 4, IC near 1.6)
+       gave about 1.06 to 1.12 at typical and 1.01 at ss, low R, 125 °C.
+     - serious
+     - gm·R is taken as g(IC)/n. K = 8 with M1 at IC near 11, chosen from the gm/ID tables and a core
+       scan; the sizing note compares the tables' prediction with the simulated value.
+     - ``gmr`` at every corner and both temperature ends; ``doc/core_sizing.rst``
+   * - DR2
+     - Sinks at M1's density run at gm/ID 20 to 27, so 20 µm² a sink gives σ(ΔI/I) of 2.5 to 3.3%.
+     - serious
+     - The bank has its own LV-cascode reference with sinks at gm/ID near 8 and 20.4 µm² each. The feed
+       PMOS is MP1's geometry, and its drain is held near MP1's by the reference.
+     - ``mismatch`` (30 samples at typical), ``outputs_typical``
+   * - DR3
+     - Long, low-threshold devices leak microamps in power-down at ff and 125 °C.
+     - serious
+     - Every VDD-to-VSS path is cut by a 0.13 µm device in power-down: a foot under M1 and R_S, headers
+       and pass gates in the OTA, start-up and bank, short test gates on every sink. The decoder's output
+       gates are NAND/NOR pairs held off by run and pd.
+     - ``powerdown_current`` at the fast corner; ``top`` prints each block's share
+   * - DR4
+     - A 10 µA core branch copied 1:2 and a 100 kΩ filter resistor put the output noise near 14 pA/√Hz.
+     - serious
+     - The core runs at 20 µA a branch copied 1:1, MP1 and MP2 at gm/ID 6, and the VNB filter uses a
+       2.6 kΩ resistor with 3.7 pF.
+     - ``output_noise`` at typical; ``noise`` prints the shares through VP and from the bank;
+       ``rnoise`` checks that rppd gives 4kT/R
+   * - DR5
+     - The start-up figure could not be measured from the pin (it never reaches 1.08 V at slow), and
+       outputs that settle before the supply gives a negative time.
+     - serious
+     - t0 is taken from the source's ramp (9.0, 10.0 and 8.18 µs). The figure is the last exit of any
+       output from ±5% of its final value, less t0, and 0 when settled before t0. PD release is timed the
+       same way.
+     - ``startup``, ``startup_final`` at every corner; ``top`` prints ``restart_us``; ``tests/test_figures.py``
+   * - DR6
+     - A PMOS-input OTA cannot drive VP near VDD − V_SG at the fast corner, and a wide input pair on B
+       pulls a right-half-plane zero below the crossover.
+     - minor
+     - NMOS input pair at L = 2 µm (longer than M1) in weak inversion. The loop is compensated by 2 pF
+       from VP to B with a 39 kΩ nulling resistor, which cancels the right-half-plane zero of the Miller
+       path.
+     - ``loop_stability`` at every corner and both temperature ends; ``top`` prints the OTA tail's V_DS
+   * - DR7
+     - A sink at gm/ID 8 needs 0.33 to 0.38 V, not 0.3 V, and the DAC nodes sit near 0.47 V.
+     - minor
+     - The sinks hold their current within 0.5% down to 0.31 V (typical) and 0.37 V (fast); the test
+       gates drop at most 35 mV at slow.
+     - ``outputs_match`` at every corner; ``testi_accuracy`` at 0.5 V
+   * - DR8
+     - A pair device is one replica unit at 10 µA, half of M1, so its gm·R_S is 0.6, not the 1.2 that
+       the modulator is sized for. Moving both gates would only hide this.
+     - serious
+     - The product's resistance is R = 2·R_S. The step resistor is R_t = R/N with N = 20, one rppd unit,
+       and the total differential step is ΔV = I_t·R_t. The ``gmr`` bench then reads the pair device's
+       gm times R, which equals gm1·R_S.
+     - ``gmr`` at every corner; ``tests/test_figures.py`` (gm·R from three currents)
+   * - DR9
+     - With drain A read at TESTI near 0.65 V and no on-chip gate bias, the replica pair sits in triode,
+       worst at the fast corner.
+     - serious
+     - The pair's gates are biased on chip, one replica V_GS above a level diode that holds the tail
+       near 0.4 V. Codes 7 to 9 are read with TESTI at 0.8 V.
+     - ``gmr`` (TESTI at 0.8 V) at every corner
