@@ -25,11 +25,8 @@ Xld_dac_q ld_dac_q ld_dac_q vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=
 Vam_dac_q ld_dac_q dac_q 0
 Cwire_dac_q dac_q vss 200f
 
-* modulator input common mode
-Vcmi vcmi vss 0.9
-
-* TESTER AT TESTI
-Vtester tester vss {vtesti}
+* TESTER AT TESTI, UP WITH THE SUPPLY
+Vtester tester vss dc {vtesti} pwl(0 0 10u {vtesti})
 Rtester tester testi_pad 1k
 Vam_testi testi_pad testi 0
 Cpad testi vss 20p

@@ -10,6 +10,7 @@
 
 Vsupply vdd 0 {vdd}
 Vss vss 0 0
+Vcmi vcmi vss 0.9
 Vpd pd vss 0
 Vtsel3 tsel3 vss 0
 Vtsel2 tsel2 vss 0

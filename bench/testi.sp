@@ -15,6 +15,9 @@ Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply vdd 1
 Vss vss 0 0
 
+* MODULATOR INPUT COMMON MODE, UP WITH THE SUPPLY
+Vcmi vcmi vss pwl(0 0 10u 0.9)
+
 * CONTROLS THROUGH 1 KOHM, 5 NS EDGES
 Vpd pd_drive vss 0
 Rpd pd_drive pd 1k

@@ -16,6 +16,9 @@ Vsupply supply 0 pwl(0 0 10u {vdd})
 Rsupply supply vdd 1
 Vss vss 0 0
 
+* MODULATOR INPUT COMMON MODE, UP WITH THE SUPPLY
+Vcmi vcmi vss pwl(0 0 10u 0.9)
+
 * CONTROLS THROUGH 1 KOHM, 5 NS EDGES
 Vpd pd_drive vss pwl(0 0 31u 0 31.005u {vdd} 50u {vdd} 50.005u 0)
 Rpd pd_drive pd 1k
