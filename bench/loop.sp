@@ -8,19 +8,26 @@
 .include loads.inc
 .param vdd=1.2 vtesti=0.65
 
-Vsupply vdd 0 {vdd}
+* SUPPLY THROUGH 1 OHM, CONTROLS THROUGH 1 KOHM
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
 Vss vss 0 0
 Vcmi vcmi vss 0.9
-Vpd pd vss 0
-Vtsel3 tsel3 vss 0
-Vtsel2 tsel2 vss 0
-Vtsel1 tsel1 vss 0
-Vtsel0 tsel0 vss 0
+Vpd pd_drive vss 0
+Rpd pd_drive pd 1k
+Vtsel3 tsel3_drive vss 0
+Rtsel3 tsel3_drive tsel3 1k
+Vtsel2 tsel2_drive vss 0
+Rtsel2 tsel2_drive tsel2 1k
+Vtsel1 tsel1_drive vss 0
+Rtsel1 tsel1_drive tsel1 1k
+Vtsel0 tsel0_drive vss 0
+Rtsel0 tsel0_drive tsel0 1k
 
 * BLOCKS AS IN CELGM, OTA OUTPUT ON VPO
 Xdecode vdd vss pd tsel3 tsel2 tsel1 tsel0 run run_n pin1 pin2 pin3 pin4 pin5 pin6 pin1_n pin2_n pin3_n pin4_n pin5_n pin6_n tst1 tst2 tst3 tst4 tst5 tst6 tst1_n tst2_n tst3_n tst4_n tst5_n tst6_n rep rep_n dump dump_n fwd fwd_n rev rev_n ref ref_n step step_n celgm_decode
 Xcore vdd vss vp a b run run_n celgm_core
-Xota vdd vss b a vpo run_n celgm_ota
+Xota vdd vss b a vpo run run_n celgm_ota
 Xstartup vdd vss vp a run run_n celgm_startup
 Xbank vdd vss vp run run_n s1 s2 s3 s4 s5 s6 s7 s8 celgm_bank
 Xtest vdd vss vp testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q s1 s2 s3 s4 s5 s6 s7 s8 run run_n pin1 pin2 pin3 pin4 pin5 pin6 pin1_n pin2_n pin3_n pin4_n pin5_n pin6_n tst1 tst2 tst3 tst4 tst5 tst6 tst1_n tst2_n tst3_n tst4_n tst5_n tst6_n rep rep_n dump dump_n fwd fwd_n rev rev_n ref ref_n step step_n celgm_test

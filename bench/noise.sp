@@ -1,4 +1,4 @@
-* celgm output current noise of tail_i1, held at its load voltage, read by a 1 V/A probe
+* celgm output current noise of tail_i1 on its next stage, read by a 1 V/A probe
 .include ../spice/celgm.spice
 .include ../spice/celgm_core.spice
 .include ../spice/celgm_ota.spice
@@ -6,29 +6,28 @@
 .include ../spice/celgm_bank.spice
 .include ../spice/celgm_test.spice
 .include ../build/spice/celgm_decode.spice
-.param vdd=1.2 vtail=0.5
+.include loads.inc
+.param vdd=1.2 vtesti=0.65
 .options itl1=2000
 
-Vsupply vdd 0 {vdd}
+* SUPPLY THROUGH 1 OHM, CONTROLS THROUGH 1 KOHM
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
 Vss vss 0 0
-Vpd pd vss 0
-Vtsel3 tsel3 vss 0
-Vtsel2 tsel2 vss 0
-Vtsel1 tsel1 vss 0
-Vtsel0 tsel0 vss 0
-Vtester testi vss 0.65
+Vcmi vcmi vss dc 0.9 ac 1
+Vpd pd_drive vss 0
+Rpd pd_drive pd 1k
+Vtsel3 tsel3_drive vss 0
+Rtsel3 tsel3_drive tsel3 1k
+Vtsel2 tsel2_drive vss 0
+Rtsel2 tsel2_drive tsel2 1k
+Vtsel1 tsel1_drive vss 0
+Rtsel1 tsel1_drive tsel1 1k
+Vtsel0 tsel0_drive vss 0
+Rtsel0 tsel0_drive tsel0 1k
 
-* OUTPUT UNDER TEST HELD AT ITS LOAD VOLTAGE
-Vhold hold vss dc {vtail} ac 1
-Vam_tail_i1 hold tail_i1 0
+* OUTPUT UNDER TEST ON ITS NEXT STAGE, 1 V/A PROBE
 Hprobe probe vss Vam_tail_i1 1
-
-* OTHER OUTPUTS ON FIXED LOAD VOLTAGES
-Vtail_i2 tail_i2 vss {vtail}
-Vtail_q1 tail_q1 vss {vtail}
-Vtail_q2 tail_q2 vss {vtail}
-Vdac_i dac_i vss 0.47
-Vdac_q dac_q vss 0.47
 
 Xdut vdd vss pd tsel3 tsel2 tsel1 tsel0 testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q celgm
 
@@ -40,7 +39,7 @@ Iinject vss xdut.vp dc 0 ac 0
 op
 let core_ua = 1e6*i(vam_tail_i1)
 print core_ua
-noise v(probe) Vhold lin 3 0.5meg 1.5meg
+noise v(probe) Vcmi lin 3 0.5meg 1.5meg
 setplot noise1
 
 let in_raw = onoise_spectrum[1]
@@ -49,9 +48,10 @@ print in_1mhz
 
 * The share through VP is VP's own noise times the transfer from VP to the output.
 * What remains is the bank's reference, feed, filter and sink.
-noise v(xdut.vp) Vhold lin 3 0.5meg 1.5meg
+noise v(xdut.vp) Vcmi lin 3 0.5meg 1.5meg
 setplot noise3
 let vp_raw = onoise_spectrum[1]
+alter vcmi acmag=0
 alter iinject acmag=1
 ac lin 1 1meg 1meg
 let transfer = abs(i(vam_tail_i1)/v(xdut.vp))

@@ -40,7 +40,7 @@ Vam_test vdd vdd_test 0
 Vam_decode vdd vdd_decode 0
 Xdecode vdd_decode vss pd tsel3 tsel2 tsel1 tsel0 run run_n pin1 pin2 pin3 pin4 pin5 pin6 pin1_n pin2_n pin3_n pin4_n pin5_n pin6_n tst1 tst2 tst3 tst4 tst5 tst6 tst1_n tst2_n tst3_n tst4_n tst5_n tst6_n rep rep_n dump dump_n fwd fwd_n rev rev_n ref ref_n step step_n celgm_decode
 Xcore vdd_core vss vp a b run run_n celgm_core
-Xota vdd_ota vss b a vp run_n celgm_ota
+Xota vdd_ota vss b a vp run run_n celgm_ota
 Xstartup vdd_startup vss vp a run run_n celgm_startup
 Xbank vdd_bank vss vp run run_n s1 s2 s3 s4 s5 s6 s7 s8 celgm_bank
 Xtest vdd_test vss vp testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q s1 s2 s3 s4 s5 s6 s7 s8 run run_n pin1 pin2 pin3 pin4 pin5 pin6 pin1_n pin2_n pin3_n pin4_n pin5_n pin6_n tst1 tst2 tst3 tst4 tst5 tst6 tst1_n tst2_n tst3_n tst4_n tst5_n tst6_n rep rep_n dump dump_n fwd fwd_n rev rev_n ref ref_n step step_n celgm_test
@@ -52,7 +52,7 @@ Cw_run_n run_n vss 10f
 .control
 set wr_singlescale
 set wr_vecnames
-save vam_core#branch vam_ota#branch vam_startup#branch vam_bank#branch vam_test#branch vam_decode#branch vsupply#branch vam_tail_i1#branch vam_tail_i2#branch vam_tail_q1#branch vam_tail_q2#branch vam_dac_i#branch vam_dac_q#branch xota.tail
+save vam_core#branch vam_ota#branch vam_startup#branch vam_bank#branch vam_test#branch vam_decode#branch vsupply#branch vam_tail_i1#branch vam_tail_i2#branch vam_tail_q1#branch vam_tail_q2#branch vam_dac_i#branch vam_dac_q#branch xota.tail xota.tfoot
 run
 let i_supply = -i(vsupply)
 let i_tail_i1 = i(vam_tail_i1)
@@ -61,7 +61,7 @@ let i_tail_q1 = i(vam_tail_q1)
 let i_tail_q2 = i(vam_tail_q2)
 let i_dac_i = i(vam_dac_i)
 let i_dac_q = i(vam_dac_q)
-let v_ota_tail = v(xota.tail)
+let v_ota_tail = v(xota.tail) - v(xota.tfoot)
 let i_core = i(vam_core)
 let i_ota = i(vam_ota)
 let i_startup = i(vam_startup)

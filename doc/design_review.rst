@@ -31,9 +31,10 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
    * - DR3
      - Long, low-threshold devices leak microamps in power-down at ff and 125 °C.
      - serious
-     - Every VDD-to-VSS path is cut by a 0.13 µm device in power-down: a foot under M1 and R_S, headers
-       and pass gates in the OTA, start-up and bank, short test gates on every sink. The decoder's output
-       gates are NAND/NOR pairs held off by run and pd.
+     - Every VDD-to-VSS path is cut by a 0.13 µm device in power-down: a foot under M1 and R_S, a
+       header and a foot in the OTA, short devices in the start-up's sense and injector paths, a pass
+       gate in the bank's feed, short test gates on every sink. The decoder's output gates are NAND/NOR
+       pairs held off by run and pd.
      - ``powerdown_current`` at the fast corner; ``top`` prints each block's share
    * - DR4
      - A 10 µA core branch copied 1:2 and a 100 kΩ filter resistor put the output noise near 14 pA/√Hz.

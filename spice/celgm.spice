@@ -5,7 +5,7 @@ Xdecode vdd vss pd tsel3 tsel2 tsel1 tsel0 run run_n pin1 pin2 pin3 pin4 pin5 pi
 
 * BIAS CORE AND ITS LOOP
 Xcore vdd vss vp a b run run_n celgm_core
-Xota vdd vss b a vp run_n celgm_ota
+Xota vdd vss b a vp run run_n celgm_ota
 Xstartup vdd vss vp a run run_n celgm_startup
 
 * DISTRIBUTION

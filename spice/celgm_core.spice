@@ -3,7 +3,7 @@
 * POWER-DOWN CUT
 Xmf foot run vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; short foot, 4 mV under M1 and R_S alike
 Xmvp vp run vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; VP to vdd in power-down
-Xma a run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; A to vss in power-down
+Xma a run_n foot vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; M1 and M2 off in power-down, behind the foot
 
 * PMOS SOURCES
 Xmp1 a vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; gm/ID 6 at 20 uA, low noise
@@ -53,4 +53,14 @@ Cw_b b vss 5f
 Cw_vp vp vss 5f
 Cw_s s vss 5f
 Cw_foot foot vss 5f
+Cw_nz nz vss 3f
+Cw_r1 r1 vss 1f
+Cw_r2 r2 vss 1f
+Cw_r3 r3 vss 1f
+Cw_r4 r4 vss 1f
+Cw_r5 r5 vss 1f
+Cw_r6 r6 vss 1f
+Cw_r7 r7 vss 1f
+Cw_r8 r8 vss 1f
+Cw_r9 r9 vss 1f
 .ends

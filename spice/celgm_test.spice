@@ -78,4 +78,5 @@ Cgb gb vss 3f $ wire
 Cda da vss 5f $ wire
 Cdb db vss 3f $ wire
 Clev lev vss 3f $ wire
+Ccut cut vss 2f $ wire
 .ends celgm_test

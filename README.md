@@ -75,9 +75,9 @@ typical column.
 | start-up after the supply passes 1.08 V | 2 µs | 0 µs (settled before) | `top` |
 | restart after power-down release | 2 µs | 0.28 µs | `top` |
 | supply current, outputs included | 400 µA | 248 µA | `top` |
-| power-down supply current, fast corner | 2 µA | 0.78 µA | `top --corner fast` |
+| power-down supply current, fast corner | 2 µA | 0.75 µA (decoder 0.30, test block 0.07, core 0.06) | `top --corner fast` |
 | σ(ΔI/I), `tail_i1` against `dac_q` | 1.5% | 1.14% (30 samples) | `mismatch` |
-| output noise at 1 MHz | 10 pA/√Hz | 7.54 pA/√Hz | `noise` |
+| output noise at 1 MHz | 10 pA/√Hz | 7.52 pA/√Hz (6.90 through VP, 2.98 from the bank) | `noise` |
 | TESTI against the selected output | 2% | 0.51% (TESTI at 0.8 V) | `testi` |
 | OTA loop phase margin | 45° | 80° at 125 °C, 83° at -40 °C | `loop` |
 | line regulation (stretch) | 1% | 0.36% | `linereg` |
@@ -115,7 +115,7 @@ CI runs `.ci/run`, which checks the tools, runs `make setup`, `make all` and `ma
 |---|---|
 | set-up and decoder synthesis | about 10 s |
 | pytest | about 1 s |
-| `signoff run signoff/celgm.toml` | about 20 min |
+| `signoff run signoff/celgm.toml` | about 6 min |
 
 ## Layout of the project
 
