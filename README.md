@@ -62,29 +62,29 @@ The tester holds TESTI at 0.8 V for codes 7 to 9 and computes gm·R = 20·(I7 �
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from `signoff sim
-signoff/celgm.toml BENCH --corner typ` unless the row says otherwise. `make results` reruns the
-typical column.
+Every figure below comes from the schematic (no block is drawn yet), from the `signoff run
+signoff/celgm.toml` that CI makes. Where a row is judged at every corner, the figure is the worst one and
+the corner is named. `make results` reruns the benches at typical.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
 | gm·R at typical | 1.10 to 1.30 | 1.221 | `gmr` |
-| gm·R over corners, both temperature ends | 1.034 to 1.378, within 6% of typical | 1.090 to 1.243 (slow at 125 °C is 10.7% low, not met) | `gmr` at every corner |
+| gm·R over corners, both temperature ends | 1.034 to 1.378, within 6% of typical | 1.090 (slow, 125 °C, 10.7% low, not met) to 1.258 (fast, -40 °C) | `gmr` |
 | worst output against 20 µA | 2% | 0.55% | `top` |
-| worst output against the mean of six | 1% | 0.20% | `top` |
-| start-up after the supply passes 1.08 V | 2 µs | 0 µs (settled before) | `top` |
-| restart after power-down release | 2 µs | 0.28 µs | `top` |
+| worst output against the mean of six | 1% | 0.46% (fast) | `top` |
+| start-up after the supply passes 1.08 V | 2 µs | 0 µs at every corner (settled before t0); smallest final current 17.9 µA (slow) | `top` |
+| restart after power-down release | 2 µs | 0.71 µs (fast) | `top` |
 | supply current, outputs included | 400 µA | 248 µA | `top` |
-| power-down supply current, fast corner | 2 µA | 0.75 µA (decoder 0.30, test block 0.07, core 0.06) | `top --corner fast` |
-| σ(ΔI/I), `tail_i1` against `dac_q` | 1.5% | 1.14% (30 samples) | `mismatch` |
+| power-down supply current, fast corner | 2 µA | 0.75 µA (decoder 0.30, test block 0.07, core 0.06) | `top` |
+| σ(ΔI/I), `tail_i1` against `dac_q` | 1.5% | 0.86% (30 samples) | `mismatch` |
 | output noise at 1 MHz | 10 pA/√Hz | 7.52 pA/√Hz (6.90 through VP, 2.98 from the bank) | `noise` |
-| TESTI against the selected output | 2% | 0.51% (TESTI at 0.8 V) | `testi` |
-| OTA loop phase margin | 45° | 80° at 125 °C, 83° at -40 °C | `loop` |
-| line regulation (stretch) | 1% | 0.36% | `linereg` |
+| TESTI against the selected output | 2% | 0.67% (fast, TESTI at 0.5 V) | `testi` |
+| OTA loop phase margin | 45° | 80° (typical, 125 °C) | `loop` |
+| line regulation (stretch) | 1% | 1.90% at slow, not met; 0.36% at typical | `linereg` |
 
 The figures at the slow and fast corners, and the rows that are not met yet, are printed by CI. The
-open rows and the parts still to come are listed in `signoff/pending`. At typical the supply current
-splits into 40 µA for the core, 3.6 µA for the OTA, 0.8 µA for the start-up, 25 µA for the bank's
+open rows and the parts still to come are listed in `signoff/pending`. The `top` bench's supply
+ammeters split the typical supply current into 40 µA for the core, 3.6 µA for the OTA, 0.8 µA for the start-up, 25 µA for the bank's
 reference and cascode bias, 58 µA for the test block's gate bias and replica pair, and the six outputs.
 
 ![Start-up and power-down at typical](doc/startup_typ.png)
@@ -115,7 +115,7 @@ CI runs `.ci/run`, which checks the tools, runs `make setup`, `make all` and `ma
 |---|---|
 | set-up and decoder synthesis | about 10 s |
 | pytest | about 1 s |
-| `signoff run signoff/celgm.toml` | about 6 min |
+| `signoff run signoff/celgm.toml` | about 4 min |
 
 ## Layout of the project
 
