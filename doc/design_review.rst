@@ -62,8 +62,9 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
    * - DR7
      - A sink at gm/ID 8 needs 0.33 to 0.38 V, not 0.3 V, and the DAC nodes sit near 0.47 V.
      - minor
-     - The sinks hold their current within 0.5% down to 0.31 V (typical) and 0.37 V (fast); the test
-       gates drop at most 35 mV at slow.
+     - The sinks hold their current within 0.5% down to 0.31 V (typical) and 0.37 V (fast), and the test
+       gates drop at most 35 mV at slow (plain ngspice runs of the bank and the test block on schematic
+       fixtures).
      - ``outputs_match`` at every corner; ``testi_accuracy`` at 0.5 V
    * - DR8
      - A pair device is one replica unit at 10 µA, half of M1, so its gm·R_S is 0.6, not the 1.2 that

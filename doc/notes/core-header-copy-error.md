@@ -8,4 +8,4 @@ Cause: the header's drop lowers the V_SG of MP1 and MP2 only, so every PMOS copy
 the core.
 
 Fix: MP1 and MP2 sit on vdd, and the power-down cut of the core is a short NMOS foot under both M1 and R_S, so its
-4 mV drop is common to the two branches. The `top` bench gives the outputs within 0.55% of 20 uA at typical.
+4 mV drop is common to the two branches. The `top` bench (schematic) gives the outputs within 0.55% of 20 uA at typical.

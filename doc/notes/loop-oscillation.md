@@ -10,4 +10,4 @@ to vdd alone had to be tens of picofarads before the B pole lay above the crosso
 at 5 MHz).
 
 Fix: Miller compensation from VP to B, 2 pF of cap_cmim in series with a 39 kOhm rppd that cancels the
-right-half-plane zero of the Miller path. The `loop` bench gives 83 degrees at 2.9 MHz at typical, -40 C.
+right-half-plane zero of the Miller path. The `loop` bench (schematic) gives 83 degrees at 2.9 MHz at typical, -40 C.

@@ -7,5 +7,5 @@ Cause: with the foot off, A floats up, and A is the gate of the OTA's input devi
 in power-down, so current flowed from vdd through the VP pull-up, the OTA's inverting input device and its tail
 to vss, and no device in that path was off.
 
-Fix: the OTA's tail has its own short foot, held off by run. The `top` bench then gives 0.75 uA at the fast corner,
+Fix: the OTA's tail has its own short foot, held off by run. The `top` bench (schematic) then gives 0.75 uA at the fast corner,
 of which 0.06 uA is the core's and 0.003 uA the OTA's.

@@ -1,6 +1,6 @@
 # gm*R falls 10.7% at slow and 125 C
 
-The `gmr` bench at the slow corner with the temperature at 125 C (ss, low R, 1.08 V) reads 1.090 against 1.221 at
+The `gmr` bench (schematic) at the slow corner with the temperature at 125 C (ss, low R, 1.08 V) reads 1.090 against 1.221 at
 typical, so the gm*R fall of 6% is missed; the same bench gives 1.227 at -40 C. The replica's tail sink sits at
 0.295 V there.
 
