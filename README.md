@@ -102,7 +102,7 @@ On a fresh machine, these two commands do all of the set-up:
 
 | Command | What it does |
 |---|---|
-| `make setup results` | installs the Python packages, builds the decoder and runs every bench at typical, then prints the table of figures |
+| `make setup results` | installs the Python packages, builds the decoder and runs every bench at typical, then prints the table of figures (about 9 min on 8 cores) |
 | `make setup check` | installs the Python packages, builds, runs the project's pytest tests and then `signoff run` on every configuration in `signoff/` |
 
 Other targets: `make gmid` writes the gm/ID tables to `build/gmid` and prints their summary; `make
