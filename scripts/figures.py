@@ -11,8 +11,18 @@ OUTPUTS = ["tail_i1", "tail_i2", "tail_q1", "tail_q2", "dac_i", "dac_q"]
 NOMINAL_UA = 20.0
 STEP_RATIO = 20  # N, so that R_t = R / N with R = 2 R_S
 LEAST_CORE_UA = 5.0
-POWER_DOWN_S = 31e-6  # the top bench asserts pd here
-RELEASE_S = 50e-6  # and releases it here
+
+# BENCH TIMING
+# The PWL sources of the decks under bench/ switch at these times; a deck and its
+# windows here change together.
+SETTLED = (28e-6, 30e-6)  # top: running, before power-down
+POWER_DOWN_S = 31e-6  # top: pd asserted
+POWERED_DOWN = (46e-6, 48e-6)  # top: in power-down
+RELEASE_S = 50e-6  # top: pd released
+NORMAL = (18e-6, 20e-6)  # gmr, testi, mismatch, linereg: code 0 (gmr: code 7), supply low for linereg
+CODE_PLUS, CODE_MINUS, CODE_REF = (18e-6, 20e-6), (28e-6, 30e-6), (38e-6, 40e-6)  # gmr: codes 7, 8, 9
+CODE_STEP_S = 5e-6  # testi: code k is read in NORMAL shifted by k steps
+SUPPLY_HIGH = (48e-6, 50e-6)  # linereg: supply at 1.32 V
 
 
 class BenchError(Exception):
@@ -141,33 +151,33 @@ def bench_top(folder, corner_vdd):
     supply = column(table, "i_supply") * 1e6
     t0 = 10e-6 * 1.08 / corner_vdd
 
-    final = [window_mean(time, current, 28e-6, 30e-6) for current in currents]
+    final = [window_mean(time, current, *SETTLED) for current in currents]
     require_running(min(final), "smallest output")
     say("startup_us", 1e6 * settling_time(time, currents, final, t0, after=0.0, until=POWER_DOWN_S))
     say("final_ua", min(final))
     say("output_error_pct", worst_error_pct(final, [NOMINAL_UA] * len(final)))
     say("output_spread_pct", spread_pct(final))
-    say("idd_ua", window_mean(time, supply, 28e-6, 30e-6))
-    say("idd_pd_ua", window_mean(time, supply, 46e-6, 48e-6))
+    say("idd_ua", window_mean(time, supply, *SETTLED))
+    say("idd_pd_ua", window_mean(time, supply, *POWERED_DOWN))
     for name in ("core", "ota", "startup", "bank", "test", "decode"):
-        say(f"pd_{name}_ua", window_mean(time, column(table, f"i_{name}") * 1e6, 46e-6, 48e-6))
-    say("ota_tail_vds", window_mean(time, column(table, "v_ota_tail"), 28e-6, 30e-6))
+        say(f"pd_{name}_ua", window_mean(time, column(table, f"i_{name}") * 1e6, *POWERED_DOWN))
+    say("ota_tail_vds", window_mean(time, column(table, "v_ota_tail"), *SETTLED))
     say("restart_us", 1e6 * settling_time(time, currents, final, RELEASE_S, after=RELEASE_S))
 
 
 def bench_gmr(folder):
     table = read_table(folder / "gmr.txt")
     time, testi = column(table, "time"), column(table, "i_testi")
-    require_running(1e6 * window_mean(time, column(table, "i_tail_i1"), 18e-6, 20e-6), "tail_i1")
-    current_plus = window_mean(time, testi, 18e-6, 20e-6)
-    current_minus = window_mean(time, testi, 28e-6, 30e-6)
-    current_ref = window_mean(time, testi, 38e-6, 40e-6)
+    require_running(1e6 * window_mean(time, column(table, "i_tail_i1"), *NORMAL), "tail_i1")
+    current_plus = window_mean(time, testi, *CODE_PLUS)
+    current_minus = window_mean(time, testi, *CODE_MINUS)
+    current_ref = window_mean(time, testi, *CODE_REF)
     say("i7_ua", 1e6 * current_plus)
     say("i8_ua", 1e6 * current_minus)
     say("i9_ua", 1e6 * current_ref)
     say("gmr", gm_r(current_plus, current_minus, current_ref))
     drain, tail = column(table, "v_drain_a"), column(table, "v_tail")
-    windows = [(18e-6, 20e-6), (28e-6, 30e-6)]
+    windows = [CODE_PLUS, CODE_MINUS]
     say("pair_vds", min(window_mean(time, drain - tail, *window) for window in windows))
     say("tail_v", min(window_mean(time, tail, *window) for window in windows))
 
@@ -175,9 +185,9 @@ def bench_gmr(folder):
 def bench_testi(folder):
     table = read_table(folder / "testi.txt")
     time, testi = column(table, "time"), column(table, "i_testi")
-    own = [window_mean(time, column(table, f"i_{name}"), 18e-6, 20e-6) for name in OUTPUTS]
+    own = [window_mean(time, column(table, f"i_{name}"), *NORMAL) for name in OUTPUTS]
     require_running(1e6 * min(own), "smallest output")
-    selected = [window_mean(time, testi, 18e-6 + 5e-6 * k, 20e-6 + 5e-6 * k) for k in range(1, 7)]
+    selected = [window_mean(time, testi, *(edge + CODE_STEP_S * k for edge in NORMAL)) for k in range(1, 7)]
     for name, current in zip(OUTPUTS, selected):
         say(f"testi_{name}_ua", 1e6 * current)
     say("error_pct", worst_error_pct(selected, own))
@@ -186,8 +196,8 @@ def bench_testi(folder):
 def bench_mismatch(folder):
     table = read_table(folder / "mismatch.txt")
     time = column(table, "time")
-    first = window_mean(time, column(table, "i_tail_i1"), 18e-6, 20e-6)
-    last = window_mean(time, column(table, "i_dac_q"), 18e-6, 20e-6)
+    first = window_mean(time, column(table, "i_tail_i1"), *NORMAL)
+    last = window_mean(time, column(table, "i_dac_q"), *NORMAL)
     require_running(1e6 * min(first, last), "output")
     say("delta_pct", 200 * (first - last) / (first + last))
 
@@ -207,8 +217,8 @@ def bench_loop(folder):
 def bench_linereg(folder):
     table = read_table(folder / "linereg.txt")
     time = column(table, "time")
-    low = [window_mean(time, column(table, f"i_{name}"), 18e-6, 20e-6) for name in OUTPUTS]
-    high = [window_mean(time, column(table, f"i_{name}"), 48e-6, 50e-6) for name in OUTPUTS]
+    low = [window_mean(time, column(table, f"i_{name}"), *NORMAL) for name in OUTPUTS]
+    high = [window_mean(time, column(table, f"i_{name}"), *SUPPLY_HIGH) for name in OUTPUTS]
     require_running(1e6 * min(low), "smallest output")
     say("change_pct", worst_error_pct(high, low))
 
