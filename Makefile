@@ -1,19 +1,49 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-BENCHES = top gmr testi mismatch noise rnoise loop linereg
+BENCHES = top shares gmr testi mismatch noise rnoise loop follow linereg
 
-.PHONY: all setup gmid test signoff check results clean
+.PHONY: all setup gmid scan test signoff check results crossed clean layout magic-drc layout-png FORCE
 
-all: decode
+all: decode layout
 
 include rtl/decode.mk
 
 # Python packages that the scripts and tests import
 setup:
-	$(PYTHON) -m pip install --no-cache-dir -q numpy pytest matplotlib
+	$(PYTHON) -m pip install --no-cache-dir -q numpy pytest matplotlib gdstk
+
+# LAYOUT
+# Each drawn block has a function in layout/celgm_layout.py. Its device cells come from the
+# kit's PCells at the sizes in its SPICE subcircuit.
+LAYOUT_BLOCKS = startup ota bank core
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: $(LAYOUT_BLOCKS:%=build/gds/celgm_%.gds)
+.SECONDARY: $(LAYOUT_BLOCKS:%=build/gds/devices/celgm_%.gds)
+
+build/gds/devices/celgm_%.gds: spice/celgm_%.spice scripts/pcells.py layout/netlist.py
+	@test -n "$(PDK_ROOT)" || { echo "Makefile: PDK_ROOT is not set" >&2; exit 1; }
+	mkdir -p $(@D)
+	$(KLAYOUT) -r scripts/pcells.py -rd spice=$< -rd out=$@
+
+build/gds/celgm_%.gds: build/gds/devices/celgm_%.gds spice/celgm_%.spice layout/celgm_layout.py layout/netlist.py
+	$(PYTHON) layout/celgm_layout.py $* --out $@
+
+magic-drc: layout
+	sh scripts/magic_drc.sh $(LAYOUT_BLOCKS:%=build/gds/celgm_%.gds)
+
+# The pictures are committed; scripts/layout_png.py draws them from the GDS
+layout-png: $(LAYOUT_BLOCKS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/gds/celgm_%.gds scripts/layout_png.py
+	$(KLAYOUT) -r scripts/layout_png.py -rd gds=$< -rd out=$@
 
 gmid:
 	$(PYTHON) scripts/gmid.py --out build/gmid
+
+# K, replica size and R_S of the core over corners and crossings, the table of doc/core_sizing.rst (not in CI)
+scan:
+	$(PYTHON) scripts/scan_core.py --out build/scan --k 6 8 --rs 9 10 11 --replica 4 5 6
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -24,12 +54,34 @@ signoff: all
 # The test command: the project's own tests, then sign-off on every configuration
 check: test signoff
 
-# Every bench at the typical corner, then the table of figures
+# RESULTS
+# Every bench at the typical corner, side by side with one ngspice thread each, then the table
+# of figures. The 30 mismatch samples take half of the cores, and the long benches start first.
+RESULTS_CORES ?= 8
+RESULTS_DIR ?= build/results
+RESULTS_FIRST = mismatch gmr testi
+
 results: all
-	for bench in $(BENCHES); do $(SIGNOFF) sim signoff/celgm.toml $$bench --corner typ --out build/results/$$bench >/dev/null || exit 1; done
-	@echo "| Row | Limit | Figure | Unit | Where | Least | Greatest | Status |"
-	@echo "|---|---|---|---|---|---|---|---|"
-	@for bench in $(BENCHES); do tail -n +3 build/results/$$bench/spec/table.md; done
+	@rm -rf $(RESULTS_DIR) && mkdir -p $(RESULTS_DIR)
+	@$(MAKE) --no-print-directory -k -j $$(( $(RESULTS_CORES) / 2 + 1 )) \
+		$(addprefix results-,$(RESULTS_FIRST) $(filter-out $(RESULTS_FIRST),$(BENCHES))); status=$$?; \
+	echo "| Row | Limit | Figure | Unit | Where | Least | Greatest | Status |"; \
+	echo "|---|---|---|---|---|---|---|---|"; \
+	for bench in $(BENCHES); do \
+		if [ -f $(RESULTS_DIR)/$$bench/spec/table.md ]; then tail -n +3 $(RESULTS_DIR)/$$bench/spec/table.md; \
+		else echo "results: $$bench left no table" >&2; fi; \
+	done; \
+	grep -h '^shares typ:' $(RESULTS_DIR)/shares.log; \
+	exit $$status
+
+results-%: FORCE
+	@$(SIGNOFF) sim signoff/celgm.toml $* --corner typ --out $(RESULTS_DIR)/$* \
+		-j $(if $(filter mismatch,$*),$$(( ($(RESULTS_CORES) + 1) / 2 )),1) >$(RESULTS_DIR)/$*.log 2>&1 \
+		|| { echo "results: $* exited with an error or a missed row, see $(RESULTS_DIR)/$*.log" >&2; exit 1; }
+
+# Benches at crossed corners outside sign-off, written to doc/crossed_corners.md (not in CI)
+crossed: decode
+	$(PYTHON) scripts/crossed.py
 
 clean:
 	rm -rf build

@@ -1,22 +1,23 @@
-* celgm gm*R read at TESTI: codes 7, 8 and 9 with the tester at 0.8 V
+* celgm gm*R: the client transconductor on tail_i1, then the tester's codes 7, 8 and 9 at 0.8 V
 .include ../spice/celgm.spice
 .include ../spice/celgm_core.spice
 .include ../spice/celgm_ota.spice
 .include ../spice/celgm_startup.spice
 .include ../spice/celgm_bank.spice
 .include ../spice/celgm_test.spice
+.include ../spice/celgm_follow.spice
 .include ../build/spice/celgm_decode.spice
 .include loads.inc
 .param vdd=1.2 vtesti=0.8
 .options method=gear reltol=1e-5 abstol=1e-14
 
 * SUPPLY, 0 TO VDD IN 10 US THROUGH 1 OHM
-Vsupply supply 0 pwl(0 0 10u {vdd})
+Vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsupply supply vdd 1
 Vss vss 0 0
 
 * MODULATOR INPUT COMMON MODE, UP WITH THE SUPPLY
-Vcmi vcmi vss pwl(0 0 10u 0.9)
+Vcmi vcmi vss dc 0.9 pwl(0 0 10u 0.9)
 
 * CONTROLS THROUGH 1 KOHM, 5 NS EDGES
 Vpd pd_drive vss 0
@@ -32,20 +33,47 @@ Rtsel0 tsel0_drive tsel0 1k
 
 Xdut vdd vss pd tsel3 tsel2 tsel1 tsel0 testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q celgm
 
-.tran 10n 40.2u
+* PRODUCT RESISTOR R, ELEVEN UNITS OF R_S AT 20 UA
+Ir vss r0 20u
+Xr1 r0 r1 vss rppd w=2u l=5u
+Xr2 r1 r2 vss rppd w=2u l=5u
+Xr3 r2 r3 vss rppd w=2u l=5u
+Xr4 r3 r4 vss rppd w=2u l=5u
+Xr5 r4 r5 vss rppd w=2u l=5u
+Xr6 r5 r6 vss rppd w=2u l=5u
+Xr7 r6 r7 vss rppd w=2u l=5u
+Xr8 r7 r8 vss rppd w=2u l=5u
+Xr9 r8 r9 vss rppd w=2u l=5u
+Xr10 r9 r10 vss rppd w=2u l=5u
+Xr11 r10 vss vss rppd w=2u l=5u
+
+.nodeset v(xdut.vp)={vdd-0.5} v(xdut.a)=0.45 v(xdut.b)=0.45
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.xtest.da xdut.s7 vam_tail_i1#branch vam_tail_i2#branch vam_tail_q1#branch vam_tail_q2#branch vam_dac_i#branch vam_dac_q#branch vam_testi#branch
-run
-let i_tail_i1 = i(vam_tail_i1)
-let i_tail_i2 = i(vam_tail_i2)
-let i_tail_q1 = i(vam_tail_q1)
-let i_tail_q2 = i(vam_tail_q2)
-let i_dac_i = i(vam_dac_i)
-let i_dac_q = i(vam_dac_q)
+
+* CLIENT AT THE OPERATING POINT, CODE 0
+op
+let r_ohm = v(r0) / 20u
+let v_ab = v(xdut.a) - v(xdut.b)
+let v_client_tail = v(tail_i1)
+let i_client = i(vam_tail_i1)
+ac lin 1 1k 1k
+let gm_s = real(i(vclient_da) - i(vclient_db))
+let r_ohm = op1.r_ohm
+let v_ab = op1.v_ab
+let v_client_tail = op1.v_client_tail
+let i_client = op1.i_client
+wrdata client.txt gm_s r_ohm v_ab v_client_tail i_client
+
+* TESTER, CODES 7, 8 AND 9
+save xdut.xtest.da xdut.xtest.db xdut.s7 xdut.a xdut.b vam_tail_i1#branch vam_testi#branch
+tran 10n 40.2u
 let i_testi = i(vam_testi)
+let i_tail_i1 = i(vam_tail_i1)
 let v_drain_a = v(xdut.xtest.da)
+let v_drain_b = v(xdut.xtest.db)
 let v_tail = v(xdut.s7)
-wrdata gmr.txt i_testi i_tail_i1 v_drain_a v_tail
+let v_ab = v(xdut.a) - v(xdut.b)
+wrdata gmr.txt i_testi i_tail_i1 v_drain_a v_drain_b v_tail v_ab
 .endc

@@ -4,6 +4,7 @@
 .include ../spice/celgm_startup.spice
 .include ../spice/celgm_bank.spice
 .include ../spice/celgm_test.spice
+.include ../spice/celgm_follow.spice
 .include ../build/spice/celgm_decode.spice
 .include loads.inc
 .param vdd=1.2 vtesti=0.65
@@ -39,6 +40,8 @@ Iprobe vss vpo dc 0 ac 0
 
 .nodeset v(vp)={vdd-0.67} v(vpo)={vdd-0.67} v(a)=0.45 v(b)=0.45
 .control
+alter vclient_a acmag=0
+alter vclient_b acmag=0
 op
 let core = i(vam_tail_i1)
 alter vprobe acmag=1

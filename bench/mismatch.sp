@@ -1,25 +1,22 @@
-* celgm branch mismatch: tail_i1 against dac_q, one mismatch sample a run
+* celgm mismatch: tail_i1 against dac_q, and the client's gm*R, one mismatch sample a run
 .include ../spice/celgm.spice
 .include ../spice/celgm_core.spice
 .include ../spice/celgm_ota.spice
 .include ../spice/celgm_startup.spice
 .include ../spice/celgm_bank.spice
 .include ../spice/celgm_test.spice
+.include ../spice/celgm_follow.spice
 .include ../build/spice/celgm_decode.spice
 .include loads.inc
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 .param vdd=1.2 vtesti=0.65
 .options method=gear reltol=1e-4
 
-* SUPPLY, 0 TO VDD IN 10 US THROUGH 1 OHM
-Vsupply supply 0 pwl(0 0 10u {vdd})
+* SUPPLY AND CONTROLS AT THEIR OPERATING LEVELS
+Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
 Vss vss 0 0
-
-* MODULATOR INPUT COMMON MODE, UP WITH THE SUPPLY
-Vcmi vcmi vss pwl(0 0 10u 0.9)
-
-* CONTROLS THROUGH 1 KOHM, 5 NS EDGES
+Vcmi vcmi vss 0.9
 Vpd pd_drive vss 0
 Rpd pd_drive pd 1k
 Vtsel3 tsel3_drive vss 0
@@ -33,18 +30,32 @@ Rtsel0 tsel0_drive tsel0 1k
 
 Xdut vdd vss pd tsel3 tsel2 tsel1 tsel0 testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q celgm
 
-.tran 10n 20.2u
+* PRODUCT RESISTOR R, ELEVEN UNITS OF R_S AT 20 UA
+Ir vss r0 20u
+Xr1 r0 r1 vss rppd w=2u l=5u
+Xr2 r1 r2 vss rppd w=2u l=5u
+Xr3 r2 r3 vss rppd w=2u l=5u
+Xr4 r3 r4 vss rppd w=2u l=5u
+Xr5 r4 r5 vss rppd w=2u l=5u
+Xr6 r5 r6 vss rppd w=2u l=5u
+Xr7 r6 r7 vss rppd w=2u l=5u
+Xr8 r7 r8 vss rppd w=2u l=5u
+Xr9 r8 r9 vss rppd w=2u l=5u
+Xr10 r9 r10 vss rppd w=2u l=5u
+Xr11 r10 vss vss rppd w=2u l=5u
+
+.nodeset v(xdut.vp)={vdd-0.5} v(xdut.a)=0.45 v(xdut.b)=0.45
 .control
+op
+let r_ohm = v(r0) / 20u
+let i_tail_i1 = i(vam_tail_i1)
+let i_dac_q = i(vam_dac_q)
+ac lin 1 1k 1k
+let gm_s = real(i(vclient_da) - i(vclient_db))
+let r_ohm = op1.r_ohm
+let i_tail_i1 = op1.i_tail_i1
+let i_dac_q = op1.i_dac_q
 set wr_singlescale
 set wr_vecnames
-save vam_tail_i1#branch vam_tail_i2#branch vam_tail_q1#branch vam_tail_q2#branch vam_dac_i#branch vam_dac_q#branch vam_testi#branch
-run
-let i_tail_i1 = i(vam_tail_i1)
-let i_tail_i2 = i(vam_tail_i2)
-let i_tail_q1 = i(vam_tail_q1)
-let i_tail_q2 = i(vam_tail_q2)
-let i_dac_i = i(vam_dac_i)
-let i_dac_q = i(vam_dac_q)
-let i_testi = i(vam_testi)
-wrdata mismatch.txt i_tail_i1 i_dac_q
+wrdata mismatch.txt i_tail_i1 i_dac_q gm_s r_ohm
 .endc

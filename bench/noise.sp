@@ -39,7 +39,7 @@ Iinject vss xdut.vp dc 0 ac 0
 op
 let core_ua = 1e6*i(vam_tail_i1)
 print core_ua
-noise v(probe) Vcmi lin 3 0.5meg 1.5meg
+noise v(probe) vcmi lin 3 0.5meg 1.5meg
 setplot noise1
 
 let in_raw = onoise_spectrum[1]
@@ -48,7 +48,7 @@ print in_1mhz
 
 * The share through VP is VP's own noise times the transfer from VP to the output.
 * What remains is the bank's reference, feed, filter and sink.
-noise v(xdut.vp) Vcmi lin 3 0.5meg 1.5meg
+noise v(xdut.vp) vcmi lin 3 0.5meg 1.5meg
 setplot noise3
 let vp_raw = onoise_spectrum[1]
 alter vcmi acmag=0

@@ -10,7 +10,7 @@ op
 let kelvin = v(celsius) + 273.15
 ac lin 1 1meg 1meg
 let conductance = abs(i(vam))
-noise v(probe) Vdrive lin 3 0.5meg 1.5meg
+noise v(probe) vdrive lin 3 0.5meg 1.5meg
 setplot noise1
 let in_raw = onoise_spectrum[1]
 let expected = sqrt(4*1.380649e-23*op1.kelvin*ac1.conductance)

@@ -1,6 +1,5 @@
 * celgm whole IP: supply ramp, settling, supply current, power-down and release
-* The blocks are wired as in the celgm subcircuit, with an ammeter in each block's supply for the
-* power-down shares. The other benches instantiate celgm itself.
+.include ../spice/celgm.spice
 .include ../spice/celgm_core.spice
 .include ../spice/celgm_ota.spice
 .include ../spice/celgm_startup.spice
@@ -31,28 +30,13 @@ Rtsel1 tsel1_drive tsel1 1k
 Vtsel0 tsel0_drive vss 0
 Rtsel0 tsel0_drive tsel0 1k
 
-* BLOCKS WIRED AS IN CELGM, EACH SUPPLY THROUGH ITS OWN AMMETER
-Vam_core vdd vdd_core 0
-Vam_ota vdd vdd_ota 0
-Vam_startup vdd vdd_startup 0
-Vam_bank vdd vdd_bank 0
-Vam_test vdd vdd_test 0
-Vam_decode vdd vdd_decode 0
-Xdecode vdd_decode vss pd tsel3 tsel2 tsel1 tsel0 run run_n pin1 pin2 pin3 pin4 pin5 pin6 pin1_n pin2_n pin3_n pin4_n pin5_n pin6_n tst1 tst2 tst3 tst4 tst5 tst6 tst1_n tst2_n tst3_n tst4_n tst5_n tst6_n rep rep_n dump dump_n fwd fwd_n rev rev_n ref ref_n step step_n celgm_decode
-Xcore vdd_core vss vp a b run run_n celgm_core
-Xota vdd_ota vss b a vp run run_n celgm_ota
-Xstartup vdd_startup vss vp a run run_n celgm_startup
-Xbank vdd_bank vss vp run run_n s1 s2 s3 s4 s5 s6 s7 s8 celgm_bank
-Xtest vdd_test vss vp testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q s1 s2 s3 s4 s5 s6 s7 s8 run run_n pin1 pin2 pin3 pin4 pin5 pin6 pin1_n pin2_n pin3_n pin4_n pin5_n pin6_n tst1 tst2 tst3 tst4 tst5 tst6 tst1_n tst2_n tst3_n tst4_n tst5_n tst6_n rep rep_n dump dump_n fwd fwd_n rev rev_n ref ref_n step step_n celgm_test
-Cw_vp vp vss 20f
-Cw_run run vss 10f
-Cw_run_n run_n vss 10f
+Xdut vdd vss pd tsel3 tsel2 tsel1 tsel0 testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q celgm
 
 .tran 10n 60u
 .control
 set wr_singlescale
 set wr_vecnames
-save vam_core#branch vam_ota#branch vam_startup#branch vam_bank#branch vam_test#branch vam_decode#branch vsupply#branch vam_tail_i1#branch vam_tail_i2#branch vam_tail_q1#branch vam_tail_q2#branch vam_dac_i#branch vam_dac_q#branch xota.tail xota.tfoot
+save vsupply#branch vam_tail_i1#branch vam_tail_i2#branch vam_tail_q1#branch vam_tail_q2#branch vam_dac_i#branch vam_dac_q#branch xdut.xota.tail xdut.xota.tfoot
 run
 let i_supply = -i(vsupply)
 let i_tail_i1 = i(vam_tail_i1)
@@ -61,12 +45,6 @@ let i_tail_q1 = i(vam_tail_q1)
 let i_tail_q2 = i(vam_tail_q2)
 let i_dac_i = i(vam_dac_i)
 let i_dac_q = i(vam_dac_q)
-let v_ota_tail = v(xota.tail) - v(xota.tfoot)
-let i_core = i(vam_core)
-let i_ota = i(vam_ota)
-let i_startup = i(vam_startup)
-let i_bank = i(vam_bank)
-let i_test = i(vam_test)
-let i_decode = i(vam_decode)
-wrdata top.txt i_supply i_tail_i1 i_tail_i2 i_tail_q1 i_tail_q2 i_dac_i i_dac_q v_ota_tail i_core i_ota i_startup i_bank i_test i_decode
+let v_ota_tail = v(xdut.xota.tail) - v(xdut.xota.tfoot)
+wrdata top.txt i_supply i_tail_i1 i_tail_i2 i_tail_q1 i_tail_q2 i_dac_i i_dac_q v_ota_tail
 .endc

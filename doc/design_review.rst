@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who worked concrete cases through it at the worst
-corners. A second reading of the plan and the specification added DR8 and DR9. Each finding below was
+corners. A second reading of the plan and the specification added DR8 and DR9, a review of the first
+cut DR10 to DR13, and a review of the changed plan DR14 to DR18. Each finding below was
 fixed in the plan or in the circuit, and each names the run or test that covers it. A run named here is
 a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by ``signoff run`` in CI.
 
@@ -81,3 +82,58 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
      - The pair's gates are biased on chip, one replica V_GS above a level diode that holds the tail
        near 0.4 V. Codes 7 to 9 are read with TESTI at 0.8 V.
      - ``gmr`` (TESTI at 0.8 V) at every corner
+   * - DR10
+     - With the replica at M1's density the client read −4.1% at typical, 125 °C, −8.3% at ss, 1.32 V,
+       low R, 125 °C, and +4.2% at fast, −40 °C, with the OTA still regulating.
+     - serious
+     - The replica device is five units at 10 µA, a fifth of M1's inversion coefficient, with K = 8 and
+       R = 11 units of R_S's rppd. ``make scan`` holds the designers' scan and the sizing note its table.
+     - ``gmr`` (client) at every corner and both temperature ends; ``make crossed``; ``make scan``
+   * - DR11
+     - When slow and hot the OTA lost the loop: VP at its floor and V(A) − V(B) of 111 mV.
+     - serious
+     - MP1, MP2 and every copy of VP are four times wider; the OTA has a long input pair and a load near
+       MP1's density. V(A) − V(B) is a row of the project (at most 3 mV).
+     - ``regulation`` (``gmr.vab_mv``) at every corner and both temperature ends; ``make crossed``
+   * - DR12
+     - The tester's read was not the modulator's gm·R: drain A at 0.8 V and drain B near VDD left the
+       pair unbalanced, 0.6% low at typical and 1.7% low at fast, −40 °C.
+     - serious
+     - ``gmr.gmr`` is the client's gm·R from ``.ac``, ``gmr.tester`` the tester's read. A follower holds
+       drain B at drain A, R_t is two units in parallel (N = 22), and the bank's cascode bias was raised
+       so that the reference sink keeps its current between the step string and TESTI.
+     - ``tester_error`` (at most 1%) and ``follower_stability`` at every corner and both temperature ends
+   * - DR13
+     - ``bench/top.sp`` rebuilt the top's wiring to put an ammeter in each block's supply.
+     - minor
+     - ``top`` instantiates ``celgm``; the block shares come from ``shares``, which gates nothing.
+     - ``top`` at every corner; ``shares`` in ``make results``
+   * - DR14
+     - With M1 at one unit the OTA's input range could not reach V(A) when hot at 1.08 V.
+     - serious
+     - M1 keeps two units; the OTA's input pair is 20/4 µm a side in weak inversion and its load sits
+       within 30 mV of VP, so the diode-side input keeps its V_DS.
+     - ``regulation`` at every corner and both temperature ends; ``make crossed``
+   * - DR15
+     - MP1 at 10/2 µm could not carry the hot current above the OTA's output floor, and a 2/2 µm
+       start-up sense would lose to its pull-down.
+     - serious
+     - MP1 and MP2 are four 10/2 µm fingers each; the bank's feed, its cascode bias, the test block's
+       feeds and the start-up sense are scaled with them (the sense to 8/2 µm).
+     - ``gmr``, ``startup`` at every corner; the start-up block's own row; ``make crossed``
+   * - DR16
+     - Wider PMOS sources raise the output noise to 8.3 to 8.9 pA/√Hz by hand estimate.
+     - minor
+     - MP1's width was chosen for headroom and checked with the ``noise`` bench, whose shares are
+       printed; the budget is restated in the README.
+     - ``output_noise`` at typical
+   * - DR17
+     - The wider VP copies lower the second pole toward the crossover.
+     - minor
+     - The Miller capacitance went from 2 to 3 pF (four 22 µm plates), with the 39 kΩ nulling resistor.
+     - ``loop_stability`` at every corner and both temperature ends
+   * - DR18
+     - The replica formula left out n, and the supply budget the test block's 40 µA gate bias.
+     - minor
+     - The sizing note writes the formula with n, and the budget is 270 µA.
+     - ``gmr_typical``, ``supply_current``; the model's agreement row is still to come

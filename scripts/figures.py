@@ -9,7 +9,7 @@ import numpy as np
 
 OUTPUTS = ["tail_i1", "tail_i2", "tail_q1", "tail_q2", "dac_i", "dac_q"]
 NOMINAL_UA = 20.0
-STEP_RATIO = 20  # N, so that R_t = R / N with R = 2 R_S
+STEP_RATIO = 22  # N, so that R_t = R / N with R eleven rppd units and R_t two in parallel
 LEAST_CORE_UA = 5.0
 
 # BENCH TIMING
@@ -19,7 +19,7 @@ SETTLED = (28e-6, 30e-6)  # top: running, before power-down
 POWER_DOWN_S = 31e-6  # top: pd asserted
 POWERED_DOWN = (46e-6, 48e-6)  # top: in power-down
 RELEASE_S = 50e-6  # top: pd released
-NORMAL = (18e-6, 20e-6)  # gmr, testi, mismatch, linereg: code 0 (gmr: code 7), supply low for linereg
+NORMAL = (18e-6, 20e-6)  # gmr, testi, linereg: code 0 (gmr: code 7), supply low for linereg
 CODE_PLUS, CODE_MINUS, CODE_REF = (18e-6, 20e-6), (28e-6, 30e-6), (38e-6, 40e-6)  # gmr: codes 7, 8, 9
 CODE_STEP_S = 5e-6  # testi: code k is read in NORMAL shifted by k steps
 SUPPLY_HIGH = (48e-6, 50e-6)  # linereg: supply at 1.32 V
@@ -37,8 +37,8 @@ def read_table(path):
     if not path.is_file():
         raise BenchError(f"{path}: no such waveform file; did the deck run its wrdata line?")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise BenchError(f"{path}: fewer than two rows of data")
+    if len(lines) < 2:
+        raise BenchError(f"{path}: no row of data")
     names = lines[0]
     try:
         rows = np.array([[float(word) for word in line] for line in lines[1:]])
@@ -148,7 +148,8 @@ def bench_top(folder, corner_vdd):
     table = read_table(folder / "top.txt")
     time = column(table, "time")
     currents = [column(table, f"i_{name}") * 1e6 for name in OUTPUTS]
-    supply = column(table, "i_supply") * 1e6
+    # The client pair on tail_i1 draws its current from the drain source, not from vdd.
+    supply = (column(table, "i_supply") + column(table, "i_tail_i1")) * 1e6
     t0 = 10e-6 * 1.08 / corner_vdd
 
     final = [window_mean(time, current, *SETTLED) for current in currents]
@@ -159,13 +160,22 @@ def bench_top(folder, corner_vdd):
     say("output_spread_pct", spread_pct(final))
     say("idd_ua", window_mean(time, supply, *SETTLED))
     say("idd_pd_ua", window_mean(time, supply, *POWERED_DOWN))
-    for name in ("core", "ota", "startup", "bank", "test", "decode"):
-        say(f"pd_{name}_ua", window_mean(time, column(table, f"i_{name}") * 1e6, *POWERED_DOWN))
     say("ota_tail_vds", window_mean(time, column(table, "v_ota_tail"), *SETTLED))
     say("restart_us", 1e6 * settling_time(time, currents, final, RELEASE_S, after=RELEASE_S))
 
 
 def bench_gmr(folder):
+    client = read_table(folder / "client.txt")
+    current_client = column(client, "i_client")[0]
+    require_running(1e6 * current_client, "client tail")
+    gm, resistance = column(client, "gm_s")[0], column(client, "r_ohm")[0]
+    client_gmr = gm * resistance
+    say("gm_us", 1e6 * gm)
+    say("r_ohm", resistance)
+    say("gmr", client_gmr)
+    say("vab_mv", 1e3 * column(client, "v_ab")[0])
+    say("client_tail_v", column(client, "v_client_tail")[0])
+
     table = read_table(folder / "gmr.txt")
     time, testi = column(table, "time"), column(table, "i_testi")
     require_running(1e6 * window_mean(time, column(table, "i_tail_i1"), *NORMAL), "tail_i1")
@@ -175,11 +185,16 @@ def bench_gmr(folder):
     say("i7_ua", 1e6 * current_plus)
     say("i8_ua", 1e6 * current_minus)
     say("i9_ua", 1e6 * current_ref)
-    say("gmr", gm_r(current_plus, current_minus, current_ref))
-    drain, tail = column(table, "v_drain_a"), column(table, "v_tail")
+    tester = gm_r(current_plus, current_minus, current_ref)
+    say("tester", tester)
+    say("tester_error_pct", 100 * (tester / client_gmr - 1))
+    drain_a, drain_b, tail = column(table, "v_drain_a"), column(table, "v_drain_b"), column(table, "v_tail")
     windows = [CODE_PLUS, CODE_MINUS]
-    say("pair_vds", min(window_mean(time, drain - tail, *window) for window in windows))
-    say("tail_v", min(window_mean(time, tail, *window) for window in windows))
+    say("pair_vds", min(window_mean(time, drain_a - tail, *window) for window in windows))
+    say("drain_b_mv", max((1e3 * window_mean(time, drain_b - drain_a, *window) for window in windows), key=abs))
+    tester_tail = min(window_mean(time, tail, *window) for window in windows)
+    say("tester_tail_v", tester_tail)
+    say("tail_v", min(tester_tail, column(client, "v_client_tail")[0]))
 
 
 def bench_testi(folder):
@@ -195,11 +210,10 @@ def bench_testi(folder):
 
 def bench_mismatch(folder):
     table = read_table(folder / "mismatch.txt")
-    time = column(table, "time")
-    first = window_mean(time, column(table, "i_tail_i1"), *NORMAL)
-    last = window_mean(time, column(table, "i_dac_q"), *NORMAL)
+    first, last = column(table, "i_tail_i1")[0], column(table, "i_dac_q")[0]
     require_running(1e6 * min(first, last), "output")
     say("delta_pct", 200 * (first - last) / (first + last))
+    say("gmr", column(table, "gm_s")[0] * column(table, "r_ohm")[0])
 
 
 def bench_loop(folder):
@@ -223,8 +237,24 @@ def bench_linereg(folder):
     say("change_pct", worst_error_pct(high, low))
 
 
-BENCHES = {"top": bench_top, "gmr": bench_gmr, "testi": bench_testi, "mismatch": bench_mismatch,
-           "loop": bench_loop, "linereg": bench_linereg}
+def bench_shares(folder):
+    table = read_table(folder / "shares.txt")
+    time = column(table, "time")
+    for state, window in (("run", SETTLED), ("pd", POWERED_DOWN)):
+        supply = window_mean(time, column(table, "i_supply") * 1e6, *window)
+        blocks = {name: window_mean(time, column(table, f"i_{name}") * 1e6, *window)
+                  for name in ("core", "ota", "startup", "bank", "test", "decode")}
+        if state == "run":
+            require_running(blocks["core"])
+        say(f"{state}_supply_ua", supply)
+        for name, current in blocks.items():
+            say(f"{state}_{name}_ua", current)
+        # the rest flows from vdd into the outputs' next stages
+        say(f"{state}_loads_ua", supply - sum(blocks.values()))
+
+
+BENCHES = {"top": bench_top, "shares": bench_shares, "gmr": bench_gmr, "testi": bench_testi,
+           "mismatch": bench_mismatch, "loop": bench_loop, "linereg": bench_linereg}
 
 
 def main(argv):

@@ -69,6 +69,15 @@ def beta_multiplier_gmr(ic, k, n):
     return g_of_ic(ic) * (pinch_off(ic) - pinch_off(ic / k)) / n
 
 
+def replica_gmr(ic, k, n, rho, share):
+    """gm R_S of a replica device at rho times M1's inversion coefficient, carrying share times M1's current.
+
+    gm R_S = share g(rho IC) [v(IC) - v(IC/K)] / n: share ln K / n in weak inversion and
+    share 2 (1 - 1/sqrt K) / (n sqrt rho) in strong.
+    """
+    return share * g_of_ic(rho * ic) * (pinch_off(ic) - pinch_off(ic / k)) / n
+
+
 def slope_factor(gm_over_id, celsius):
     """n from the highest gm/ID of a sweep, where the device is deepest in weak inversion."""
     best = float(np.max(gm_over_id))

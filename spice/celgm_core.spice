@@ -6,8 +6,14 @@ Xmvp vp run vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 Xma a run_n foot vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; M1 and M2 off in power-down, behind the foot
 
 * PMOS SOURCES
-Xmp1 a vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; gm/ID 6 at 20 uA, low noise
-Xmp2 b vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; equal to MP1
+Xmp1_1 a vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; four fingers, 36 uA at V_SG 0.57 V when slow and hot
+Xmp1_2 a vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmp1_3 a vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmp1_4 a vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmp2_1 b vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmp2_2 b vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmp2_3 b vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmp2_4 b vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * M1, TWO REPLICA UNITS
 Xm1_1 a a foot vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; replica unit, IC about 11 at 10 uA
@@ -44,23 +50,9 @@ Xrs9 r8 r9 vss rppd w=2u l=5u
 Xrs10 r9 foot vss rppd w=2u l=5u
 
 * MILLER COMPENSATION, VP TO B
-Xcc vp nz cap_cmim w=36u l=36u   ; 2 pF, crossover near 3 MHz
-Xrz nz b vss rppd w=1u l=150u   ; 39 kOhm, near 1/gm of the B path, cancels the right-half-plane zero
-
-* WIRE
-Cw_a a vss 5f
-Cw_b b vss 5f
-Cw_vp vp vss 5f
-Cw_s s vss 5f
-Cw_foot foot vss 5f
-Cw_nz nz vss 3f
-Cw_r1 r1 vss 1f
-Cw_r2 r2 vss 1f
-Cw_r3 r3 vss 1f
-Cw_r4 r4 vss 1f
-Cw_r5 r5 vss 1f
-Cw_r6 r6 vss 1f
-Cw_r7 r7 vss 1f
-Cw_r8 r8 vss 1f
-Cw_r9 r9 vss 1f
+Xcc1 vp nz cap_cmim w=22u l=22u   ; 3 pF in four plates under 30 um, crossover near 2.3 MHz
+Xcc2 vp nz cap_cmim w=22u l=22u
+Xcc3 vp nz cap_cmim w=22u l=22u
+Xcc4 vp nz cap_cmim w=22u l=22u
+Xrz nz b vss rppd w=1u l=150u   ; 39 kOhm, moves the right-half-plane zero into the left half
 .ends

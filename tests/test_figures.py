@@ -69,9 +69,9 @@ def test_worst_error_and_spread_in_either_order():
 
 
 def test_gm_r_known_answer_and_sign():
-    # gm = 100 uS, dV = 20 uA x 600 ohm: I7 - I8 = 1.2 uA, so gm R = 20 x 1.2 / 20 = 1.2
-    assert figures.gm_r(10.6e-6, 9.4e-6, 20e-6) == pytest.approx(1.2)
-    assert figures.gm_r(9.4e-6, 10.6e-6, 20e-6) == pytest.approx(-1.2)
+    # gm = 100 uS, R = 12 kOhm, dV = 20 uA x R / 22: I7 - I8 = 1.09 uA, so gm R = 22 x 1.09 / 20 = 1.2
+    assert figures.gm_r(10.5454545e-6, 9.4545455e-6, 20e-6) == pytest.approx(1.2)
+    assert figures.gm_r(9.4545455e-6, 10.5454545e-6, 20e-6) == pytest.approx(-1.2)
     with pytest.raises(figures.BenchError):
         figures.gm_r(1e-6, 0.0, 0.0)
 
@@ -112,24 +112,46 @@ def test_read_table_missing_and_garbled(tmp_path):
         figures.read_table(tmp_path / "narrow.txt")
 
 
+def write_client(path, gm=160e-6, resistance=7500.0, current=20e-6):
+    write(path / "client.txt", ["frequency", "gm_s", "r_ohm", "v_ab", "v_client_tail", "i_client"],
+          [[1e3], [gm], [resistance], [0.5e-3], [0.45], [current]])
+
+
 @pytest.mark.parametrize("first, second", [(0.80, 0.75), (0.75, 0.80)])
 def test_gmr_bench_from_waveforms(tmp_path, capsys, first, second):
     time = np.linspace(0, 40e-6, 4001)
-    testi = np.where(time < 22e-6, 10.6e-6, np.where(time < 32e-6, 9.4e-6, 20e-6))
+    testi = np.where(time < 22e-6, 10.54e-6, np.where(time < 32e-6, 9.46e-6, 20e-6))
     drain = np.where(time < 22e-6, first, second)
-    write(tmp_path / "gmr.txt", ["time", "i_testi", "i_tail_i1", "v_drain_a", "v_tail"],
-          [time, testi, time * 0 + 20e-6, drain, time * 0 + 0.4])
+    write(tmp_path / "gmr.txt", ["time", "i_testi", "i_tail_i1", "v_drain_a", "v_drain_b", "v_tail"],
+          [time, testi, time * 0 + 20e-6, drain, drain + 0.02, time * 0 + 0.4])
+    write_client(tmp_path)
     figures.bench_gmr(tmp_path)
     out = capsys.readouterr().out
     assert "gmr = 1.2\n" in out
+    assert "tester = 1.188\n" in out
+    assert "tester_error_pct = -1\n" in out
+    assert "vab_mv = 0.5\n" in out
     assert "pair_vds = 0.35\n" in out
+    assert "drain_b_mv = 20\n" in out
     assert "tail_v = 0.4\n" in out
 
 
 def test_gmr_bench_with_dead_core_fails(tmp_path):
     time = np.linspace(0, 40e-6, 401)
-    write(tmp_path / "gmr.txt", ["time", "i_testi", "i_tail_i1", "v_drain_a", "v_tail"],
-          [time, time * 0 + 1e-6, time * 0, time * 0, time * 0])
+    write(tmp_path / "gmr.txt", ["time", "i_testi", "i_tail_i1", "v_drain_a", "v_drain_b", "v_tail"],
+          [time, time * 0 + 1e-6, time * 0, time * 0, time * 0, time * 0])
+    write_client(tmp_path)
+    with pytest.raises(figures.BenchError):
+        figures.bench_gmr(tmp_path)
+    write_client(tmp_path, current=0.0)
+    with pytest.raises(figures.BenchError):
+        figures.bench_gmr(tmp_path)
+
+
+def test_gmr_bench_without_client_fails(tmp_path):
+    time = np.linspace(0, 40e-6, 401)
+    write(tmp_path / "gmr.txt", ["time", "i_testi", "i_tail_i1", "v_drain_a", "v_drain_b", "v_tail"],
+          [time, time * 0 + 20e-6, time * 0 + 20e-6, time * 0 + 0.8, time * 0 + 0.8, time * 0 + 0.4])
     with pytest.raises(figures.BenchError):
         figures.bench_gmr(tmp_path)
 
@@ -147,3 +169,125 @@ def test_loop_bench_with_dead_core_fails(tmp_path):
           [frequency, frequency * 0 + 0.01, frequency * 0, frequency * 0 - 0.01, frequency * 0, frequency * 0])
     with pytest.raises(figures.BenchError):
         figures.bench_loop(tmp_path)
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+TOP_FINALS_UA = [20.3, 20.0, 19.9, 20.1, 19.8, 20.0]
+TOP_NAMES = ["time", "i_supply"] + [f"i_{name}" for name in figures.OUTPUTS] + ["v_ota_tail"]
+
+
+def write_top(path, finals=TOP_FINALS_UA, names=TOP_NAMES):
+    # outputs settle 0.5 us after t0 = 9 us, drop in power-down and settle 0.3 us after release
+    time = np.linspace(0, 60e-6, 6001)
+    running = ((time > 9.505e-6) & (time < 31.505e-6)) | (time > 50.305e-6)
+    columns = {"time": time, "i_supply": np.where(time < 31e-6, 250e-6, 0.5e-6), "v_ota_tail": time * 0 + 0.22}
+    for name, final in zip(figures.OUTPUTS, finals):
+        columns[f"i_{name}"] = final * 1e-6 * running
+    write(path / "top.txt", names, [columns[name] for name in names])
+
+
+def test_top_bench_from_waveforms(tmp_path, capsys):
+    write_top(tmp_path)
+    figures.bench_top(tmp_path, 1.2)
+    values = printed(capsys)
+    mean = sum(TOP_FINALS_UA) / 6
+    assert values["startup_us"] == pytest.approx(0.5, abs=1e-6)
+    assert values["final_ua"] == pytest.approx(19.8)
+    assert values["output_error_pct"] == pytest.approx(1.5, rel=1e-5)
+    assert values["output_spread_pct"] == pytest.approx(100 * (20.3 / mean - 1), rel=1e-5)
+    # the client on tail_i1 (TOP_FINALS_UA[0]) adds its current to the supply's
+    assert values["idd_ua"] == pytest.approx(250 + TOP_FINALS_UA[0])
+    assert values["idd_pd_ua"] == pytest.approx(0.5)
+    assert values["ota_tail_vds"] == pytest.approx(0.22)
+    assert values["restart_us"] == pytest.approx(0.3, abs=1e-6)
+    assert not [name for name in values if name.startswith("pd_")]
+
+
+def test_top_bench_start_follows_the_corner_supply(tmp_path, capsys):
+    # at 1.08 V the ramp passes 1.08 V at 10 us, after the outputs settled
+    write_top(tmp_path)
+    figures.bench_top(tmp_path, 1.08)
+    assert printed(capsys)["startup_us"] == 0.0
+
+
+def test_top_bench_missing_or_dead_fails(tmp_path):
+    with pytest.raises(figures.BenchError):
+        figures.bench_top(tmp_path, 1.2)
+    write_top(tmp_path, names=TOP_NAMES[:-1])
+    with pytest.raises(figures.BenchError):
+        figures.bench_top(tmp_path, 1.2)
+    write_top(tmp_path, finals=[0.0] * 6)
+    with pytest.raises(figures.BenchError):
+        figures.bench_top(tmp_path, 1.2)
+
+
+SHARES_RUN_UA = {"supply": 250.0, "core": 40.0, "ota": 3.6, "startup": 0.8, "bank": 25.0, "test": 58.0, "decode": 0.1}
+SHARES_PD_UA = {"supply": 0.0085, "core": 0.0005, "ota": -0.00002, "startup": 0.00003, "bank": 0.0001,
+                "test": 0.0005, "decode": 0.003}
+
+
+def write_shares(path, run=SHARES_RUN_UA, pd=SHARES_PD_UA):
+    time = np.linspace(0, 48.2e-6, 4821)
+    names = ["time"] + [f"i_{name}" for name in run]
+    write(path / "shares.txt", names,
+          [time] + [np.where(time < 31e-6, run[name], pd[name]) * 1e-6 for name in run])
+
+
+def test_shares_bench_from_waveforms(tmp_path, capsys):
+    write_shares(tmp_path)
+    figures.bench_shares(tmp_path)
+    values = printed(capsys)
+    for state, currents in (("run", SHARES_RUN_UA), ("pd", SHARES_PD_UA)):
+        for name, current in currents.items():
+            assert values[f"{state}_{name}_ua"] == pytest.approx(current, rel=1e-5)
+    assert values["run_loads_ua"] == pytest.approx(122.5, rel=1e-5)
+    assert values["pd_loads_ua"] == pytest.approx(0.00439, rel=1e-5)
+
+
+def test_shares_bench_missing_garbled_or_dead_fails(tmp_path):
+    with pytest.raises(figures.BenchError):
+        figures.bench_shares(tmp_path)
+    write_shares(tmp_path, run={name: value for name, value in SHARES_RUN_UA.items() if name != "decode"})
+    with pytest.raises(figures.BenchError):
+        figures.bench_shares(tmp_path)
+    write_shares(tmp_path, run={**SHARES_RUN_UA, "core": 0.0})
+    with pytest.raises(figures.BenchError):
+        figures.bench_shares(tmp_path)
+    (tmp_path / "shares.txt").write_text("time i_supply i_core\n0 1 2\n1e-6 nan 2\n")
+    with pytest.raises(figures.BenchError):
+        figures.bench_shares(tmp_path)
+
+
+def test_main_dispatches_shares(tmp_path, capsys, monkeypatch):
+    write_shares(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures.main(["figures.py", "shares"])
+    assert printed(capsys)["run_core_ua"] == pytest.approx(40.0)
+    with pytest.raises(SystemExit):
+        figures.main(["figures.py", "nobench"])
+    (tmp_path / "shares.txt").unlink()
+    with pytest.raises(SystemExit):
+        figures.main(["figures.py", "shares"])
+
+
+@pytest.mark.parametrize("first, last, delta", [(20.2e-6, 19.8e-6, 2.0), (19.8e-6, 20.2e-6, -2.0)])
+def test_mismatch_bench_known_answer_both_orders(tmp_path, capsys, first, last, delta):
+    write(tmp_path / "mismatch.txt", ["frequency", "i_tail_i1", "i_dac_q", "gm_s", "r_ohm"],
+          [[1e3], [first], [last], [160e-6], [7500.0]])
+    figures.bench_mismatch(tmp_path)
+    values = printed(capsys)
+    assert values["delta_pct"] == pytest.approx(delta)
+    assert values["gmr"] == pytest.approx(1.2)
+
+
+def test_mismatch_bench_dead_or_missing_fails(tmp_path):
+    with pytest.raises(figures.BenchError):
+        figures.bench_mismatch(tmp_path)
+    write(tmp_path / "mismatch.txt", ["frequency", "i_tail_i1", "i_dac_q", "gm_s", "r_ohm"],
+          [[1e3], [1e-9], [20e-6], [160e-6], [7500.0]])
+    with pytest.raises(figures.BenchError):
+        figures.bench_mismatch(tmp_path)

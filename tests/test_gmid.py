@@ -66,3 +66,10 @@ def test_parse_sweep_gives_magnitudes_and_slopes():
     assert current[5] == pytest.approx(5e-6)
     assert gm[5] == pytest.approx(1e-4)
     assert gds[5] == pytest.approx(0.1 * 5e-6 / 0.05)
+
+
+def test_replica_gmr_limits_and_rho():
+    assert gmid.replica_gmr(1e-6, 8, 1.2, 0.2, 0.5) == pytest.approx(0.5 * math.log(8) / 1.2, rel=1e-3)
+    strong = 0.5 * 2 * (1 - 1 / math.sqrt(8)) / (1.2 * math.sqrt(0.2))
+    assert gmid.replica_gmr(1e4, 8, 1.2, 0.2, 0.5) == pytest.approx(strong, rel=2e-2)
+    assert gmid.replica_gmr(10, 8, 1.2, 1.0, 1.0) == pytest.approx(gmid.beta_multiplier_gmr(10, 8, 1.2))
