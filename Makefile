@@ -51,8 +51,8 @@ test: all
 signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do $(SIGNOFF) run $$config || exit 1; done
 
-# The test command: the project's own tests, then sign-off on every configuration
-check: test signoff
+# The test command: the project's own tests, Magic's DRC of the drawn blocks, then sign-off on every configuration
+check: test magic-drc signoff
 
 # RESULTS
 # Every bench at the typical corner, side by side with one ngspice thread each, then the table
