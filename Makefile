@@ -80,7 +80,7 @@ results-%: FORCE
 		|| { echo "results: $* exited with an error or a missed row, see $(RESULTS_DIR)/$*.log" >&2; exit 1; }
 
 # Benches at crossed corners outside sign-off, written to doc/crossed_corners.md (not in CI)
-crossed: decode
+crossed: decode layout
 	$(PYTHON) scripts/crossed.py
 
 clean:

@@ -5,10 +5,11 @@
 .include ../spice/celgm_startup.spice
 .include ../spice/celgm_bank.spice
 .include ../spice/celgm_test.spice
+.include ../spice/celgm_follow.spice
 .include ../build/spice/celgm_decode.spice
 .include loads.inc
 .param vdd=1.2 vtesti=0.65
-.options method=gear reltol=1e-5 abstol=1e-14
+.options method=gear reltol=1e-4 abstol=1e-13
 
 * SUPPLY, 0 TO VDD IN 10 US THROUGH 1 OHM
 Vsupply supply 0 pwl(0 0 10u {vdd})

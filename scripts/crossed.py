@@ -21,7 +21,7 @@ LONGEST_FIRST = ["testi", "gmr", "top", "loop"]
 RUN_TIMEOUT_S = 40 * 60
 
 # The runs read a copy of these, so that a circuit edited meanwhile can't mix into them
-COPIED = ["spice", "bench", "scripts", "signoff", "build/spice"]
+COPIED = ["spice", "bench", "scripts", "signoff", "build/spice", "build/gds"]
 
 # CROSSINGS
 # The resistor corner keeps the locked pairing (ss with bcs, ff with wcs) unless the crossing
