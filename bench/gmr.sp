@@ -1,4 +1,4 @@
-* celgm gm*R: the client transconductor on tail_i1, then the tester's codes 7, 8 and 9 at 0.8 V
+* celgm gm*R: the client transconductor on tail_i1 and the tester's codes 7, 8 and 9 at 0.8 V
 .include ../spice/celgm.spice
 .include ../spice/celgm_core.spice
 .include ../spice/celgm_ota.spice
@@ -8,7 +8,7 @@
 .include ../spice/celgm_follow.spice
 .include ../build/spice/celgm_decode.spice
 .include loads.inc
-.param vdd=1.2 vtesti=0.8
+.param vdd=1.2 vtesti=0.8 client_step=2m
 .options method=gear reltol=1e-5 abstol=1e-14
 
 * SUPPLY, 0 TO VDD IN 10 US THROUGH 1 OHM
@@ -47,27 +47,13 @@ Xr9 r8 r9 vss rppd w=2u l=5u
 Xr10 r9 r10 vss rppd w=2u l=5u
 Xr11 r10 vss vss rppd w=2u l=5u
 
-.nodeset v(xdut.vp)={vdd-0.5} v(xdut.a)=0.45 v(xdut.b)=0.45
 .control
 set wr_singlescale
 set wr_vecnames
 
-* CLIENT AT THE OPERATING POINT, CODE 0
-op
-let r_ohm = v(r0) / 20u
-let v_ab = v(xdut.a) - v(xdut.b)
-let v_client_tail = v(tail_i1)
-let i_client = i(vam_tail_i1)
-ac lin 1 1k 1k
-let gm_s = real(i(vclient_da) - i(vclient_db))
-let r_ohm = op1.r_ohm
-let v_ab = op1.v_ab
-let v_client_tail = op1.v_client_tail
-let i_client = op1.i_client
-wrdata client.txt gm_s r_ohm v_ab v_client_tail i_client
-
-* TESTER, CODES 7, 8 AND 9
-save xdut.xtest.da xdut.xtest.db xdut.s7 xdut.a xdut.b vam_tail_i1#branch vam_testi#branch
+* The client's gm comes from its +-1 mV gate step in codes 7 and 8. An .op of the whole IP
+* does not converge at every corner, while the transient from the supply ramp does.
+save xdut.xtest.da xdut.xtest.db xdut.s7 xdut.a xdut.b tail_i1 client_ga client_gb r0 vam_tail_i1#branch vam_testi#branch vclient_da#branch vclient_db#branch
 tran 10n 40.2u
 let i_testi = i(vam_testi)
 let i_tail_i1 = i(vam_tail_i1)
@@ -75,5 +61,9 @@ let v_drain_a = v(xdut.xtest.da)
 let v_drain_b = v(xdut.xtest.db)
 let v_tail = v(xdut.s7)
 let v_ab = v(xdut.a) - v(xdut.b)
-wrdata gmr.txt i_testi i_tail_i1 v_drain_a v_drain_b v_tail v_ab
+let v_client_in = v(client_ga) - v(client_gb)
+let i_client_out = i(vclient_da) - i(vclient_db)
+let v_client_tail = v(tail_i1)
+let r_ohm = v(r0) / 20u
+wrdata gmr.txt i_testi i_tail_i1 v_drain_a v_drain_b v_tail v_ab v_client_in i_client_out v_client_tail r_ohm
 .endc

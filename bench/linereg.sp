@@ -8,7 +8,7 @@
 .include ../spice/celgm_follow.spice
 .include ../build/spice/celgm_decode.spice
 .include loads.inc
-.param vdd=1.2 vtesti=0.65
+.param vdd=1.2 vtesti=0.65 client_step=0
 .options method=gear reltol=1e-5 abstol=1e-14
 
 * SUPPLY, 1.08 V AT 10 US, 1.32 V AT 46 US, THROUGH 1 OHM

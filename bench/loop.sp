@@ -7,7 +7,7 @@
 .include ../spice/celgm_follow.spice
 .include ../build/spice/celgm_decode.spice
 .include loads.inc
-.param vdd=1.2 vtesti=0.65
+.param vdd=1.2 vtesti=0.65 client_step=0
 
 * SUPPLY THROUGH 1 OHM, CONTROLS THROUGH 1 KOHM
 Vsupply supply 0 {vdd}

@@ -9,7 +9,7 @@
 .include ../build/spice/celgm_decode.spice
 .include loads.inc
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
-.param vdd=1.2 vtesti=0.65
+.param vdd=1.2 vtesti=0.65 client_step=0
 .options method=gear reltol=1e-4
 
 * SUPPLY AND CONTROLS AT THEIR OPERATING LEVELS

@@ -20,7 +20,7 @@ POWER_DOWN_S = 31e-6  # top: pd asserted
 POWERED_DOWN = (46e-6, 48e-6)  # top: in power-down
 RELEASE_S = 50e-6  # top: pd released
 NORMAL = (18e-6, 20e-6)  # gmr, testi, linereg: code 0 (gmr: code 7), supply low for linereg
-CODE_PLUS, CODE_MINUS, CODE_REF = (18e-6, 20e-6), (28e-6, 30e-6), (38e-6, 40e-6)  # gmr: codes 7, 8, 9
+CODE_PLUS, CODE_MINUS, CODE_REF = (18e-6, 20e-6), (28e-6, 30e-6), (38e-6, 40e-6)  # gmr: codes 7, 8, 9; client step + and -
 CODE_STEP_S = 5e-6  # testi: code k is read in NORMAL shifted by k steps
 SUPPLY_HIGH = (48e-6, 50e-6)  # linereg: supply at 1.32 V
 
@@ -165,20 +165,29 @@ def bench_top(folder, corner_vdd):
 
 
 def bench_gmr(folder):
-    client = read_table(folder / "client.txt")
-    current_client = column(client, "i_client")[0]
-    require_running(1e6 * current_client, "client tail")
-    gm, resistance = column(client, "gm_s")[0], column(client, "r_ohm")[0]
-    client_gmr = gm * resistance
-    say("gm_us", 1e6 * gm)
-    say("r_ohm", resistance)
-    say("gmr", client_gmr)
-    say("vab_mv", 1e3 * column(client, "v_ab")[0])
-    say("client_tail_v", column(client, "v_client_tail")[0])
-
     table = read_table(folder / "gmr.txt")
     time, testi = column(table, "time"), column(table, "i_testi")
     require_running(1e6 * window_mean(time, column(table, "i_tail_i1"), *NORMAL), "tail_i1")
+    windows = [CODE_PLUS, CODE_MINUS]
+
+    # CLIENT
+    # The differential gate step is read back from the waveforms, so the sign and size of
+    # the deck's step need not be repeated here.
+    step_in = [window_mean(time, column(table, "v_client_in"), *window) for window in windows]
+    step_out = [window_mean(time, column(table, "i_client_out"), *window) for window in windows]
+    if not abs(step_in[0] - step_in[1]) > 1e-4:
+        raise BenchError(f"client gate step {step_in[0] - step_in[1]:g} V is too small to read gm")
+    gm = (step_out[0] - step_out[1]) / (step_in[0] - step_in[1])
+    resistance = window_mean(time, column(table, "r_ohm"), *CODE_PLUS)
+    client_gmr = gm * resistance
+    client_tail = min(window_mean(time, column(table, "v_client_tail"), *window) for window in windows)
+    say("gm_us", 1e6 * gm)
+    say("r_ohm", resistance)
+    say("gmr", client_gmr)
+    say("vab_mv", max((1e3 * window_mean(time, column(table, "v_ab"), *window) for window in windows), key=abs))
+    say("client_tail_v", client_tail)
+
+    # TESTER
     current_plus = window_mean(time, testi, *CODE_PLUS)
     current_minus = window_mean(time, testi, *CODE_MINUS)
     current_ref = window_mean(time, testi, *CODE_REF)
@@ -189,12 +198,11 @@ def bench_gmr(folder):
     say("tester", tester)
     say("tester_error_pct", 100 * (tester / client_gmr - 1))
     drain_a, drain_b, tail = column(table, "v_drain_a"), column(table, "v_drain_b"), column(table, "v_tail")
-    windows = [CODE_PLUS, CODE_MINUS]
     say("pair_vds", min(window_mean(time, drain_a - tail, *window) for window in windows))
     say("drain_b_mv", max((1e3 * window_mean(time, drain_b - drain_a, *window) for window in windows), key=abs))
     tester_tail = min(window_mean(time, tail, *window) for window in windows)
     say("tester_tail_v", tester_tail)
-    say("tail_v", min(tester_tail, column(client, "v_client_tail")[0]))
+    say("tail_v", min(tester_tail, client_tail))
 
 
 def bench_testi(folder):

@@ -112,21 +112,27 @@ def test_read_table_missing_and_garbled(tmp_path):
         figures.read_table(tmp_path / "narrow.txt")
 
 
-def write_client(path, gm=160e-6, resistance=7500.0, current=20e-6):
-    write(path / "client.txt", ["frequency", "gm_s", "r_ohm", "v_ab", "v_client_tail", "i_client"],
-          [[1e3], [gm], [resistance], [0.5e-3], [0.45], [current]])
+GMR_NAMES = ["time", "i_testi", "i_tail_i1", "v_drain_a", "v_drain_b", "v_tail", "v_ab", "v_client_in",
+             "i_client_out", "v_client_tail", "r_ohm"]
+
+
+def write_gmr(path, first=0.80, second=0.75, testi_scale=1.0, client_sign=1.0, tail=20e-6):
+    # client: gm = 160 uS, R = 7500 ohm, step +-1 mV from 12 and 22 us; tester reads 1.188
+    time = np.linspace(0, 40e-6, 4001)
+    testi = testi_scale * np.where(time < 22e-6, 10.54e-6, np.where(time < 32e-6, 9.46e-6, 20e-6))
+    drain = np.where(time < 22e-6, first, second)
+    step = np.where(time < 12e-6, 0.0, np.where(time < 22e-6, 1e-3, -1e-3))
+    columns = [time, testi, time * 0 + tail, drain, drain + 0.02, time * 0 + 0.4, time * 0 + 0.5e-3,
+               client_sign * step, 160e-6 * step, time * 0 + 0.45, time * 0 + 7500.0]
+    write(path / "gmr.txt", GMR_NAMES, columns)
 
 
 @pytest.mark.parametrize("first, second", [(0.80, 0.75), (0.75, 0.80)])
 def test_gmr_bench_from_waveforms(tmp_path, capsys, first, second):
-    time = np.linspace(0, 40e-6, 4001)
-    testi = np.where(time < 22e-6, 10.54e-6, np.where(time < 32e-6, 9.46e-6, 20e-6))
-    drain = np.where(time < 22e-6, first, second)
-    write(tmp_path / "gmr.txt", ["time", "i_testi", "i_tail_i1", "v_drain_a", "v_drain_b", "v_tail"],
-          [time, testi, time * 0 + 20e-6, drain, drain + 0.02, time * 0 + 0.4])
-    write_client(tmp_path)
+    write_gmr(tmp_path, first, second)
     figures.bench_gmr(tmp_path)
     out = capsys.readouterr().out
+    assert "gm_us = 160\n" in out
     assert "gmr = 1.2\n" in out
     assert "tester = 1.188\n" in out
     assert "tester_error_pct = -1\n" in out
@@ -136,22 +142,25 @@ def test_gmr_bench_from_waveforms(tmp_path, capsys, first, second):
     assert "tail_v = 0.4\n" in out
 
 
-def test_gmr_bench_with_dead_core_fails(tmp_path):
-    time = np.linspace(0, 40e-6, 401)
-    write(tmp_path / "gmr.txt", ["time", "i_testi", "i_tail_i1", "v_drain_a", "v_drain_b", "v_tail"],
-          [time, time * 0 + 1e-6, time * 0, time * 0, time * 0, time * 0])
-    write_client(tmp_path)
+def test_gmr_bench_client_sign(tmp_path, capsys):
+    # a gate step of the other sign with the same currents gives a negative gm, not a positive one
+    write_gmr(tmp_path, client_sign=-1.0)
+    figures.bench_gmr(tmp_path)
+    assert "gm_us = -160\n" in capsys.readouterr().out
+
+
+def test_gmr_bench_with_dead_core_or_no_step_fails(tmp_path):
+    write_gmr(tmp_path, tail=0.0)
     with pytest.raises(figures.BenchError):
         figures.bench_gmr(tmp_path)
-    write_client(tmp_path, current=0.0)
+    write_gmr(tmp_path, client_sign=0.0)
     with pytest.raises(figures.BenchError):
         figures.bench_gmr(tmp_path)
 
 
-def test_gmr_bench_without_client_fails(tmp_path):
+def test_gmr_bench_missing_vector_fails(tmp_path):
     time = np.linspace(0, 40e-6, 401)
-    write(tmp_path / "gmr.txt", ["time", "i_testi", "i_tail_i1", "v_drain_a", "v_drain_b", "v_tail"],
-          [time, time * 0 + 20e-6, time * 0 + 20e-6, time * 0 + 0.8, time * 0 + 0.8, time * 0 + 0.4])
+    write(tmp_path / "gmr.txt", ["time", "i_testi", "i_tail_i1"], [time, time * 0 + 20e-6, time * 0 + 20e-6])
     with pytest.raises(figures.BenchError):
         figures.bench_gmr(tmp_path)
 
