@@ -179,8 +179,8 @@ not the expression, chose ρ.
 Mismatch of gm·R
 ----------------
 
-The ``mismatch`` bench (30 samples at typical, schematic) gives σ(gm·R)/gm·R = 1.9%, against an aim of
-1%, printed as a stretch row. The core current follows any offset δV in the loop through
+The ``mismatch`` bench (30 samples at typical) gives σ(gm·R)/gm·R = 1.7% in the CI run (extracted core, OTA,
+start-up and bank) and 1.9% on the schematic, against an aim of 1%, printed as a stretch row. The core current follows any offset δV in the loop through
 I·R_S = V_GS1 − V_GS2 + δV, with a sensitivity of about 1/(0.5·I·R_S), 1.5% per millivolt at typical, and
 gm·R follows the current through the replica's gm at about half that rate. The offset budget by area
 (σ(V_T) = 3.9 mV·µm/√(W·L)) adds up to about 2.6 mV, or 2% of gm·R:

@@ -26,16 +26,19 @@ current has to be known.
 ## How it works
 
 M1 is two replica units and M2 is eight times M1 on R_S, ten rppd units. The NMOS-input OTA drives the
-PMOS gate line VP so that the drains of M1 and M2 sit at the same voltage, which removes the PMOS
-channel-length modulation from the current. Its loop is compensated by 2 pF from VP to B with a nulling
-resistor. The product is defined as gm of one replica device (10 µA) times R = 2·R_S, which equals
-gm1·R_S of the core. An injection start-up pulls current into M1 until the core runs, and then draws about 0.8 µA. The bank copies the core through a PMOS feed into its own reference at
-gm/ID ≈ 8. The test block holds the replica pair with an on-chip gate bias, the step resistor
-R_t = R/20 and the transmission gates that steer one branch to TESTI. The decoder is synthesised to the
-kit's standard cells and simulated as their transistors.
+PMOS gate line VP so that the drains of M1 and M2 sit within 2 mV of each other, which removes the PMOS
+channel-length modulation from the current. MP1 and MP2 are four 10/2 µm fingers each, so that VP stays clear
+of the OTA's output floor when slow and hot. The loop is compensated by 3 pF from VP to B with a nulling
+resistor. The replica device, the transconductor that the modulator is built from, is five units at 10 µA,
+a fifth of M1's inversion coefficient, which holds gm·R within ±1% from weak to strong inversion. R is eleven
+units of R_S's rppd, so gm·R is 1.23 at typical. An injection start-up pulls current into M1 until the core
+runs, and then draws about 0.8 µA. The bank copies the core through a PMOS feed into its own reference at
+gm/ID ≈ 8. The test block holds the replica pair with an on-chip gate bias, the step resistor R_t = R/22 and
+the transmission gates that steer one branch to TESTI; a follower holds drain B at drain A while the pair
+is read. The decoder is synthesised to the kit's standard cells and simulated as their transistors.
 
 The sizing of the core is in `doc/core_sizing.rst`, the review of the plan in `doc/design_review.rst`,
-and each design failure met on the way in `doc/notes/`.
+the crossed corners in `doc/crossed_corners.md`, and each design failure met on the way in `doc/notes/`.
 
 ## Ports
 
@@ -54,77 +57,106 @@ and each design failure met on the way in `doc/notes/`.
 |---|---|---|
 | 0, 10 to 15 | nothing | all outputs on their pins |
 | 1 to 6 | `tail_i1`, `tail_i2`, `tail_q1`, `tail_q2`, `dac_i`, `dac_q`, taken off its pin | other outputs on their pins |
-| 7 | replica drain A, step +ΔV | drain B in the dummy load |
-| 8 | replica drain A, step −ΔV | drain B in the dummy load |
-| 9 | the test reference current I_t | replica drains in the dummy load |
+| 7 | replica drain A, step +ΔV | drain B follows drain A |
+| 8 | replica drain A, step −ΔV | drain B follows drain A |
+| 9 | the test reference current I_t | replica drain A at vdd |
 
-The tester holds TESTI at 0.8 V for codes 7 to 9 and computes gm·R = 20·(I7 − I8)/I9.
+The tester holds TESTI at 0.8 V for codes 7 to 9 and computes gm·R = 22·(I7 − I8)/I9.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from the `signoff run
-signoff/celgm.toml` that CI makes. Where a row is judged at every corner, the figure is the worst one and
-the corner is named. `make results` reruns the benches at typical.
+The figures below come from the `signoff run signoff/celgm.toml` that CI makes, on the extracted netlists of
+the core, OTA, start-up and bank (capacitance only) with the test block, the follower and the decoder from their
+schematics. Where a row is judged at several corners, the figure is the worst one and the corner is named.
+`make results` reruns the benches at typical.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| gm·R at typical | 1.10 to 1.30 | 1.221 | `gmr` |
-| gm·R over corners, both temperature ends | 1.034 to 1.378, within 6% of typical | 1.090 (slow, 125 °C, 10.7% low, not met) to 1.258 (fast, -40 °C) | `gmr` |
-| worst output against 20 µA | 2% | 0.55% | `top` |
-| worst output against the mean of six | 1% | 0.46% (fast) | `top` |
-| start-up after the supply passes 1.08 V | 2 µs | 0 µs at every corner (settled before t0); smallest final current 17.9 µA (slow) | `top` |
-| restart after power-down release | 2 µs | 0.71 µs (fast) | `top` |
-| supply current, outputs included | 400 µA | 248 µA | `top` |
-| power-down supply current, fast corner | 2 µA | 0.75 µA (decoder 0.30, test block 0.07, core 0.06) | `top` |
-| σ(ΔI/I), `tail_i1` against `dac_q` | 1.5% | 0.86% (30 samples) | `mismatch` |
-| output noise at 1 MHz | 10 pA/√Hz | 7.52 pA/√Hz (6.90 through VP, 2.98 from the bank) | `noise` |
-| TESTI against the selected output | 2% | 0.67% (fast, TESTI at 0.5 V) | `testi` |
-| OTA loop phase margin | 45° | 80° (typical, 125 °C) | `loop` |
-| line regulation (stretch) | 1% | 1.90% at slow, not met; 0.36% at typical | `linereg` |
+| gm·R at typical | 1.10 to 1.30 | 1.2304 | `gmr` |
+| gm·R over corners, both temperature ends | within 6% of typical (stretch 4%) | 1.2230 (fast, −40 °C, −0.61%) to 1.2431 (slow, 125 °C, +1.03%) | `gmr` |
+| V(A) − V(B) (project) | ±3 mV | 1.60 mV (slow, 125 °C) | `gmr` |
+| tester's read against the client (project) | ±1% | −0.29% (slow, 125 °C) | `gmr` |
+| replica tail voltage (project) | 0.38 V | 0.384 V (fast, −40 °C) | `gmr` |
+| replica drain A's V_DS (project) | 0.3 V | 0.287 V (typical, 125 °C), not met | `gmr` |
+| worst output against 20 µA | 2% | 0.75% | `top` |
+| worst output against the mean of six | 1% | 0.19% (fast) | `top` |
+| start-up after the supply passes 1.08 V | 2 µs | 0 µs at every corner (settled before t0); smallest final current 18.0 µA (slow) | `top` |
+| restart after power-down release (project) | 2 µs | 0.63 µs (fast) | `top` |
+| supply current, outputs included | 400 µA | 254 µA | `top` |
+| power-down supply current, fast corner | 2 µA | 0.84 µA | `top` |
+| σ(ΔI/I), `tail_i1` against `dac_q` | 1.5% | 0.98% (30 samples) | `mismatch` |
+| σ(gm·R)/gm·R before trim (project, stretch) | 1% | 1.67% (30 samples), not met | `mismatch` |
+| output noise at 1 MHz | 10 pA/√Hz | 9.43 pA/√Hz | `noise` |
+| TESTI against the selected output | 2% | 0.75% (fast, TESTI at 0.5 V) | `testi` |
+| OTA loop phase margin | 45° | 69° (fast, 125 °C) | `loop` |
+| follower loop phase margin (project) | 45° | 59° (fast, −40 °C) | `follow` |
+| line regulation (stretch) | 1% | 0.45% (fast) | `linereg` |
 
-The figures at the slow and fast corners, and the rows that are not met yet, are printed by CI. The
-open rows and the parts still to come are listed in `signoff/pending`. The `top` bench's supply
-ammeters split the typical supply current into 40 µA for the core, 3.6 µA for the OTA, 0.8 µA for the start-up, 25 µA for the bank's
-reference and cascode bias, 58 µA for the test block's gate bias and replica pair, and the six outputs.
+Each drawn block also has a configuration of its own, `signoff/celgm_BLOCK.toml`, with zero DRC errors in the
+kit's KLayout deck, an LVS match and one row on the extracted block, at typical, slow and fast:
+
+| Block | Size | Row | Figure |
+|---|---|---|---|
+| `celgm_core` | 153.6 × 73.9 µm | branch current where V(A) = V(B), 12 to 40 µA | 18.0 to 25.0 µA |
+| `celgm_ota` | 36.6 × 40.8 µm | transconductance, at least 25 µS | 34.5 µS (fast) |
+| `celgm_startup` | 29.3 × 23.2 µm | injector current while the core runs, at most 10 nA | 1.5 nA (fast) |
+| `celgm_bank` | 55.4 × 125.4 µm | worst of eight outputs against their mean, at most 1% | 0% (no mismatch drawn) |
+
+`make magic-drc` runs Magic's full DRC on the four blocks, with 0 errors each. The two planted faults are
+caught: a start-up pull-down drawn at 1 µm instead of 10 µm fails the start-up block's row, and dummies wired to
+their neighbour's drain fail the bank's LVS.
+
+The open rows and the parts still to come are listed in `signoff/pending`, which CI prints. The `shares`
+bench, which `make results` runs and no row reads, splits the typical supply current into the blocks.
+
+![Layout of the core](doc/layout_core.png)
 
 ![Start-up and power-down at typical](doc/startup_typ.png)
 
-The plot is drawn by `scripts/plots.py` from the waveforms of the `top` bench at typical (schematic).
+The start-up plot is drawn by `scripts/plots.py` from the waveforms of the CI run's `top` bench at typical
+(extracted blocks); its supply trace is the supply source alone, without the client pair's 20 µA, which the
+benches feed from a drain source. The layout picture is drawn by `scripts/layout_png.py` from the GDS that
+`make layout` builds.
 
 ## Tools and commands
 
-The project needs ngspice, Yosys, GNU make, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. Its
-sign-off is `signoff`, a command installed on the machine that judges the benches against the locked
-limits in `signoff/celgm.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs ngspice, Yosys, KLayout, Magic, netgen, GNU make, Python 3 and the IHP SG13G2 kit under
+`$PDK_ROOT`. Its sign-off is `signoff`, a command installed on the machine that judges the benches against the
+locked limits in `signoff/celgm.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 On a fresh machine, these two commands do all of the set-up:
 
 | Command | What it does |
 |---|---|
-| `make setup results` | installs the Python packages, builds the decoder and runs every bench at typical, then prints the table of figures (about 9 min on 8 cores) |
-| `make setup check` | installs the Python packages, builds, runs the project's pytest tests and then `signoff run` on every configuration in `signoff/` |
+| `make setup results` | installs the Python packages, builds the decoder and the layouts, runs every bench at typical side by side and prints the table of figures |
+| `make setup check` | installs the Python packages, builds, runs the project's pytest tests and Magic's DRC, and then `signoff run` on every configuration in `signoff/` |
 
-Other targets: `make gmid` writes the gm/ID tables to `build/gmid` and prints their summary; `make
-decode` synthesises the decoder to `build/spice/celgm_decode.spice`.
+Other targets, none of them in CI:
+
+| Target | What it does |
+|---|---|
+| `make layout` | device cells from the kit's PCells and the GDS of the four drawn blocks, in `build/gds` |
+| `make magic-drc` | Magic's full DRC on the drawn blocks; fails on any error |
+| `make layout-png` | the layout pictures in `doc/` |
+| `make scan` | the core's K, replica size and R_S over 19 corners and crossings, the table of `doc/core_sizing.rst` |
+| `make crossed` | the `top`, `gmr`, `loop` and `testi` benches at the crossed corners, written to `doc/crossed_corners.md` |
+| `make gmid` | the gm/ID tables in `build/gmid` |
+| `make decode` | the decoder synthesised to `build/spice/celgm_decode.spice` |
 
 CI runs `.ci/run`, which checks the tools, runs `make setup`, `make all` and `make check`, and prints
-`signoff/pending`.
-
-| Part of CI | Wall time on 8 cores |
-|---|---|
-| set-up and decoder synthesis | about 10 s |
-| pytest | about 1 s |
-| `signoff run signoff/celgm.toml` | about 4 min |
+`signoff/pending`. Its last run on a clean clone with an empty HOME took 8.0 min on 8 cores, of which 7.6 min for
+the check: pytest, Magic's DRC and the five `signoff run`s.
 
 ## Layout of the project
 
 | Folder | Content |
 |---|---|
-| `spice/` | one subcircuit a file: `celgm_core`, `celgm_ota`, `celgm_startup`, `celgm_bank`, `celgm_test`, and the top `celgm` |
+| `spice/` | one subcircuit a file: `celgm_core`, `celgm_ota`, `celgm_startup`, `celgm_bank`, `celgm_test`, `celgm_follow`, and the top `celgm` |
 | `rtl/` | the decoder in SystemVerilog and its make rules |
+| `layout/` | the gdstk script that places and wires the drawn blocks, with its own README |
 | `bench/` | ngspice decks, one a bench, and the loads of the outputs |
-| `scripts/` | gm/ID tables, the bench figures, synthesis and netlist conversion |
-| `signoff/` | the locked limits, the project's configuration and the pending list |
-| `tests/` | pytest tests of the scripts, with their inputs in `tests/cases/` |
-| `doc/` | sizing, design review and notes |
+| `scripts/` | gm/ID tables, the core scan, the bench figures, the crossed corners, PCells, Magic's DRC, synthesis and netlist conversion |
+| `signoff/` | the locked limits, the project's configurations and the pending list |
+| `tests/` | pytest tests of the scripts, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | sizing, design review, crossed corners, layout pictures and notes |
