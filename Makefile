@@ -55,29 +55,32 @@ signoff: all
 check: test magic-drc signoff
 
 # RESULTS
-# Every bench at the typical corner, side by side with one ngspice thread each, then the table
-# of figures. The 30 mismatch samples take half of the cores, and the long benches start first.
+# Every bench at the typical corner and 27 C, side by side with one ngspice thread each, then
+# the table of figures. The 30 mismatch samples take four cores, and the long benches start
+# first. A missed row shows in the table; a bench that leaves no table fails the target.
 RESULTS_CORES ?= 8
 RESULTS_DIR ?= build/results
-RESULTS_FIRST = mismatch gmr testi
+RESULTS_FIRST = top gmr testi shares linereg mismatch
 
 results: all
 	@rm -rf $(RESULTS_DIR) && mkdir -p $(RESULTS_DIR)
-	@$(MAKE) --no-print-directory -k -j $$(( $(RESULTS_CORES) / 2 + 1 )) \
+	@$(MAKE) --no-print-directory -k -j $(RESULTS_CORES) \
 		$(addprefix results-,$(RESULTS_FIRST) $(filter-out $(RESULTS_FIRST),$(BENCHES))); status=$$?; \
 	echo "| Row | Limit | Figure | Unit | Where | Least | Greatest | Status |"; \
 	echo "|---|---|---|---|---|---|---|---|"; \
 	for bench in $(BENCHES); do \
-		if [ -f $(RESULTS_DIR)/$$bench/spec/table.md ]; then tail -n +3 $(RESULTS_DIR)/$$bench/spec/table.md; \
-		else echo "results: $$bench left no table" >&2; fi; \
+		if [ -f $(RESULTS_DIR)/$$bench/spec/table.md ]; then tail -n +3 $(RESULTS_DIR)/$$bench/spec/table.md; fi; \
 	done; \
-	grep -h '^shares typ:' $(RESULTS_DIR)/shares.log; \
+	grep -h '^shares typ' $(RESULTS_DIR)/shares.log; \
 	exit $$status
 
 results-%: FORCE
-	@$(SIGNOFF) sim signoff/celgm.toml $* --corner typ --out $(RESULTS_DIR)/$* \
-		-j $(if $(filter mismatch,$*),$$(( ($(RESULTS_CORES) + 1) / 2 )),1) >$(RESULTS_DIR)/$*.log 2>&1 \
-		|| { echo "results: $* exited with an error or a missed row, see $(RESULTS_DIR)/$*.log" >&2; exit 1; }
+	@$(SIGNOFF) sim signoff/celgm.toml $* --corner typ --at temp=27 --out $(RESULTS_DIR)/$* \
+		-j $(if $(filter mismatch,$*),4,$(if $(filter testi,$*),2,1)) >$(RESULTS_DIR)/$*.log 2>&1; \
+	if [ "$*" = shares ]; then grep -q '^shares typ' $(RESULTS_DIR)/shares.log; else test -f $(RESULTS_DIR)/$*/spec/table.md; fi || \
+		{ echo "results: $* printed no figures, see $(RESULTS_DIR)/$*.log" >&2; exit 1; }; \
+	! grep -q "gave no value\|not measured" $(RESULTS_DIR)/$*/spec/table.md $(RESULTS_DIR)/$*.log 2>/dev/null || \
+		{ echo "results: a run of $* gave no value, see $(RESULTS_DIR)/$*.log" >&2; exit 1; }
 
 # Benches at crossed corners outside sign-off, written to doc/crossed_corners.md (not in CI)
 crossed: decode layout

@@ -129,7 +129,7 @@ On a fresh machine, these two commands do all of the set-up:
 
 | Command | What it does |
 |---|---|
-| `make setup results` | installs the Python packages, builds the decoder and the layouts, runs every bench at typical side by side and prints the table of figures |
+| `make setup results` | installs the Python packages, builds the decoder and the layouts, runs every bench at typical and 27 °C side by side and prints the table of figures (about 3 min on 8 cores) |
 | `make setup check` | installs the Python packages, builds, runs the project's pytest tests and Magic's DRC, and then `signoff run` on every configuration in `signoff/` |
 
 Other targets, none of them in CI:
