@@ -193,3 +193,14 @@ gm·R follows the current through the replica's gm at about half that rate. The 
 The client pair's own mismatch moves its gm only at second order. Reaching 1% needs M1's area four times
 larger (eight units with K = 8, 64 M2 units), which doubles the core's transistor area and moves the replica
 unit; we keep two units and state 1.9% as an error before trim.
+
+Noise
+-----
+
+MP1's width was set by the headroom when slow and hot, and then checked with the ``noise`` bench: 9.43 pA/√Hz
+at 1 MHz on one output in the CI run (extracted core, OTA, start-up and bank), against 10. VP carries most of it,
+because the four-finger MP1 runs at a higher gm/ID than the first cut's 10/2 µm and the core's noise gain is
+about 2.2; the first cut measured 7.5 pA/√Hz with MP1 at 10/2 µm. A width between the two was not simulated.
+Interpolated from single-device sweeps at ss and 125 °C (0.69 V for two fingers and 0.58 V for four at 33 µA),
+three fingers would need about 0.62 V, against the 0.57 V that four need in ``make scan``, so VP would sit
+about 50 mV closer to the OTA's floor.
