@@ -30,7 +30,7 @@ PMOS gate line VP so that the drains of M1 and M2 sit within 2 mV of each other,
 channel-length modulation from the current. MP1 and MP2 are four 10/2 µm fingers each, so that VP stays clear
 of the OTA's output floor when slow and hot. The loop is compensated by 3 pF from VP to B with a nulling
 resistor. The replica device, the transconductor that the modulator is built from, is five units at 10 µA,
-a fifth of M1's inversion coefficient, which holds gm·R within ±1% from weak to strong inversion. R is eleven
+a fifth of M1's inversion coefficient, which holds gm·R within −0.6 to +1.0% of typical over the corners. R is eleven
 units of R_S's rppd, so gm·R is 1.23 at typical. An injection start-up pulls current into M1 until the core
 runs, and then draws about 0.8 µA. The bank copies the core through a PMOS feed into its own reference at
 gm/ID ≈ 8. The test block holds the replica pair with an on-chip gate bias, the step resistor R_t = R/22 and
