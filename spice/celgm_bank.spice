@@ -1,9 +1,8 @@
 .subckt celgm_bank vdd vss vp run run_n s1 s2 s3 s4 s5 s6 s7 s8
 
 * FEED
-* Copy error against MP1 (drain at 0.4 V), simulated with the diode fixture:
-* -0.10% typ, -0.42% slow, +0.02% fast. Its drain sits at V(nr) plus the
-* gate's drop (0.43 V typ, 0.50 V slow, 0.39 V fast).
+* Four MP1 fingers, so the copy follows MP1's density. Its drain sits at V(nr) plus the
+* cut's drop, near MP1's drain at V(A).
 Xpf1 fd vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; as MP1, four fingers
 Xpf2 fd vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Xpf3 fd vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u

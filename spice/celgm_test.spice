@@ -41,7 +41,7 @@ Xpairb_2 db gb s7 vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.6
 Xpairb_3 db gb s7 vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 Xpairb_4 db gb s7 vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 Xpairb_5 db gb s7 vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xrepn da rep testi vss sg13_lv_nmos w=16u l=0.3u ng=2 as=2.88p ad=2.88p ps=17.44u pd=17.44u   ; twice the mux, 5 mV drop at 18 uA
+Xrepn da rep testi vss sg13_lv_nmos w=16u l=0.3u ng=2 as=2.88p ad=2.88p ps=17.44u pd=17.44u   ; twice the mux, so drain A sits close to TESTI
 Xrepp da rep_n testi vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=5.12p ad=5.12p ps=34.28u pd=34.28u
 
 * DUMMY LOAD
