@@ -33,19 +33,7 @@ Rtsel0 tsel0_drive tsel0 1k
 
 Xdut vdd vss pd tsel3 tsel2 tsel1 tsel0 testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q celgm
 
-* PRODUCT RESISTOR R, ELEVEN UNITS OF R_S AT 20 UA
-Ir vss r0 20u
-Xr1 r0 r1 vss rppd w=2u l=5u
-Xr2 r1 r2 vss rppd w=2u l=5u
-Xr3 r2 r3 vss rppd w=2u l=5u
-Xr4 r3 r4 vss rppd w=2u l=5u
-Xr5 r4 r5 vss rppd w=2u l=5u
-Xr6 r5 r6 vss rppd w=2u l=5u
-Xr7 r6 r7 vss rppd w=2u l=5u
-Xr8 r7 r8 vss rppd w=2u l=5u
-Xr9 r8 r9 vss rppd w=2u l=5u
-Xr10 r9 r10 vss rppd w=2u l=5u
-Xr11 r10 vss vss rppd w=2u l=5u
+.include resistor.inc
 
 .control
 set wr_singlescale

@@ -10,7 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+if "PDK_ROOT" not in os.environ:
+    sys.exit("scan_core.py: PDK_ROOT is not set")
+MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = MODELS.parent / "osdi"
 UNIT = "w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u"
 RPPD_UNIT = "rppd w=2u l=5u"
