@@ -1,16 +1,16 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-BENCHES = top shares gmr testi mismatch noise rnoise loop follow linereg
+BENCHES = top shares gmr testi mismatch noise rnoise loop follow linereg compliance model logic flow
 
-.PHONY: all setup gmid scan test signoff check results crossed clean layout magic-drc layout-png FORCE
+.PHONY: all setup gmid scan test signoff check results crossed clean layout magic-drc layout-png plots datasheet-tables FORCE
 
 all: decode layout
 
 include rtl/decode.mk
 
-# Python packages that the scripts and tests import
+# Python packages that the scripts and tests import, and PyYAML for the flow's own scripts
 setup:
-	$(PYTHON) -m pip install --no-cache-dir -q numpy pytest matplotlib gdstk
+	$(PYTHON) -m pip install --no-cache-dir -q numpy pytest matplotlib gdstk pyyaml
 
 # LAYOUT
 # Each drawn block has a function in layout/celgm_layout.py. Its device cells come from the
@@ -60,7 +60,7 @@ check: test magic-drc signoff
 # first. A missed row shows in the table; a bench that leaves no table fails the target.
 RESULTS_CORES ?= 8
 RESULTS_DIR ?= build/results
-RESULTS_FIRST = top gmr testi shares linereg mismatch
+RESULTS_FIRST = model top gmr testi shares linereg compliance mismatch
 
 results: all
 	@rm -rf $(RESULTS_DIR) && mkdir -p $(RESULTS_DIR)
@@ -88,3 +88,15 @@ crossed: decode layout
 
 clean:
 	rm -rf build
+
+# DATASHEET
+# The plots and tables of doc/ are drawn from a finished sign-off run of signoff/celgm.toml
+# (make signoff); RUN names that run in the generated table's first line.
+SIGNOFF_RUN ?= build/signoff/celgm
+RUN ?= a local sign-off run
+
+plots:
+	$(PYTHON) scripts/plots.py $(SIGNOFF_RUN) --out doc
+
+datasheet-tables:
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN) --label "$(RUN)"

@@ -40,10 +40,16 @@ Iinject vss xdut.vp dc 0 ac 0
 op
 let core_ua = 1e6*i(vam_tail_i1)
 print core_ua
-noise v(probe) vcmi lin 3 0.5meg 1.5meg
+* Ten points a decade from 1 kHz put 1 MHz at index 30
+noise v(probe) vcmi dec 10 1k 100meg
 setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.txt onoise_spectrum
 
-let in_raw = onoise_spectrum[1]
+let noise_hz = frequency[30]
+print noise_hz
+let in_raw = onoise_spectrum[30]
 let in_1mhz = in_raw*1e12
 print in_1mhz
 

@@ -65,8 +65,10 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
      - minor
      - The sinks hold their current within 0.5% down to 0.31 V (typical) and 0.37 V (fast), and the test
        gates drop at most 35 mV at slow (plain ngspice runs of the bank and the test block on schematic
-       fixtures).
-     - ``outputs_match`` at every corner; ``testi_accuracy`` at 0.5 V
+       fixtures). The ``compliance`` bench of the whole IP later showed slow and hot to be the worst case:
+       within 1% down to 0.43 V at slow, 125 °C, while the tail node sits at 0.47 V there.
+     - ``outputs_match`` at every corner; ``testi_accuracy`` at 0.5 V; own rows ``output_compliance``
+       and ``vcmi_headroom``
    * - DR8
      - A pair device is one replica unit at 10 µA, half of M1, so its gm·R_S is 0.6, not the 1.2 that
        the modulator is sized for. Moving both gates would only hide this.

@@ -11,6 +11,9 @@ OUTPUTS = ["tail_i1", "tail_i2", "tail_q1", "tail_q2", "dac_i", "dac_q"]
 NOMINAL_UA = 20.0
 STEP_RATIO = 22  # N, so that R_t = R / N with R eleven rppd units and R_t two in parallel
 LEAST_CORE_UA = 5.0
+TESTI_BAND = 1e-4  # 1 nA of a 10 uA reading moves gm*R by 0.1%
+TAIL_OUTPUTS = OUTPUTS[:4]
+COMPLIANCE_BAND = 0.01
 
 # BENCH TIMING
 # The PWL sources of the decks under bench/ switch at these times; a deck and its
@@ -21,8 +24,11 @@ POWERED_DOWN = (46e-6, 48e-6)  # top: in power-down
 RELEASE_S = 50e-6  # top: pd released
 NORMAL = (18e-6, 20e-6)  # gmr, testi, linereg: code 0 (gmr: code 7), supply low for linereg
 CODE_PLUS, CODE_MINUS, CODE_REF = (18e-6, 20e-6), (28e-6, 30e-6), (38e-6, 40e-6)  # gmr: codes 7, 8, 9; client step + and -
+CODE_CHANGES_S = (12e-6, 22e-6, 32e-6)  # gmr: codes 7, 8 and 9 selected
 CODE_STEP_S = 5e-6  # testi: code k is read in NORMAL shifted by k steps
 SUPPLY_HIGH = (48e-6, 50e-6)  # linereg: supply at 1.32 V
+SWEEP_S = 20e-6  # compliance: pins leave 0.8 V
+HELD = (26e-6, 28e-6)  # compliance: pins held at 0.6 V, then swept down
 
 
 class BenchError(Exception):
@@ -133,6 +139,30 @@ def phase_margin(frequency, gain):
     return 180 + phase_at, crossover
 
 
+def first_rise(values):
+    """Index k and share s where values first pass from below zero to zero or above, between k - 1 and k."""
+    above = np.nonzero(values >= 0)[0]
+    if not len(above):
+        raise BenchError("the difference never reaches zero")
+    k = above[0]
+    if k == 0:
+        raise BenchError("the difference is not below zero at the start")
+    return k, values[k - 1] / (values[k - 1] - values[k])
+
+
+def compliance_voltage(voltage, current, reference, band=COMPLIANCE_BAND):
+    """Pin voltage on a falling sweep at which current first leaves reference x (1 +- band), interpolated."""
+    if not reference > 0:
+        raise BenchError(f"reference current {reference:g} A is not positive")
+    outside = np.abs(current / reference - 1) - band
+    if not len(outside) or outside[0] >= 0:
+        raise BenchError("the current is outside its band where the sweep starts")
+    if not (outside >= 0).any():
+        raise BenchError("the current stays within its band to the sweep's end; sweep lower")
+    k, share = first_rise(outside)
+    return float(voltage[k - 1] + share * (voltage[k] - voltage[k - 1]))
+
+
 def say(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -200,6 +230,9 @@ def bench_gmr(folder):
     drain_a, drain_b, tail = column(table, "v_drain_a"), column(table, "v_drain_b"), column(table, "v_tail")
     say("pair_vds", min(window_mean(time, drain_a - tail, *window) for window in windows))
     say("drain_b_mv", max((1e3 * window_mean(time, drain_b - drain_a, *window) for window in windows), key=abs))
+    settled = [settling_time(time, [testi], [window_mean(time, testi, *window)], change, TESTI_BAND, change, window[1])
+               for change, window in zip(CODE_CHANGES_S, (CODE_PLUS, CODE_MINUS, CODE_REF))]
+    say("testi_settle_us", 1e6 * max(settled))
     tester_tail = min(window_mean(time, tail, *window) for window in windows)
     say("tester_tail_v", tester_tail)
     say("tail_v", min(tester_tail, client_tail))
@@ -261,8 +294,38 @@ def bench_shares(folder):
         say(f"{state}_loads_ua", supply - sum(blocks.values()))
 
 
+def bench_compliance(folder):
+    table = read_table(folder / "compliance.txt")
+    time = column(table, "time")
+    swept = time > HELD[1]
+    compliance = {}
+    for name in OUTPUTS:
+        voltage, current = column(table, f"v_{name}"), column(table, f"i_{name}")
+        reference = window_mean(time, current, *HELD)
+        require_running(1e6 * reference, name)
+        try:
+            compliance[name] = compliance_voltage(voltage[swept], current[swept], reference)
+        except BenchError as error:
+            raise BenchError(f"{name}: {error}") from None
+        say(f"{name}_v", compliance[name])
+    say("worst_v", max(compliance.values()))
+
+    # CLIENT
+    # The client pair carries tail_i1's own current where the two cross on the sweep.
+    falling = time >= SWEEP_S
+    gate_source = (column(table, "v_cmi") - column(table, "v_tail_i1"))[falling]
+    try:
+        k, share = first_rise((column(table, "i_client") - column(table, "i_tail_i1"))[falling])
+    except BenchError as error:
+        raise BenchError(f"client current against tail_i1's: {error}") from None
+    client_vgs = gate_source[k - 1] + share * (gate_source[k] - gate_source[k - 1])
+    say("client_vgs", client_vgs)
+    say("vcmi_min", max(compliance[name] for name in TAIL_OUTPUTS) + client_vgs)
+
+
 BENCHES = {"top": bench_top, "shares": bench_shares, "gmr": bench_gmr, "testi": bench_testi,
-           "mismatch": bench_mismatch, "loop": bench_loop, "linereg": bench_linereg}
+           "mismatch": bench_mismatch, "loop": bench_loop, "linereg": bench_linereg,
+           "compliance": bench_compliance}
 
 
 def main(argv):

@@ -2,7 +2,6 @@
 
 import argparse
 import csv
-import math
 import os
 import subprocess
 import sys
@@ -11,7 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.ekv import g_of_ic, ic_of_g, pinch_off, thermal_voltage  # noqa: E402
+
 WIDTH_UM = 10.0
 DRAIN_V = 0.6
 LENGTHS_UM = [0.13, 0.5, 1.0, 2.0, 4.0, 10.0]
@@ -31,35 +32,6 @@ class TableError(Exception):
 
 
 # EKV RELATIONS
-
-def thermal_voltage(celsius):
-    return BOLTZMANN_OVER_Q * (celsius + 273.15)
-
-
-def g_of_ic(ic):
-    """gm n U_T / I_D against the inversion coefficient, for IC = ln^2(1 + exp(v/2))."""
-    root = math.sqrt(ic)
-    return (1 - math.exp(-root)) / root
-
-
-def ic_of_g(g):
-    """Inversion coefficient from gm n U_T / I_D (0 < g < 1), by bisection on log IC."""
-    if not 0 < g < 1:
-        raise ValueError(f"gm n U_T / I_D = {g:g} lies outside (0, 1)")
-    low, high = -20.0, 20.0
-    for _ in range(200):
-        middle = (low + high) / 2
-        if g_of_ic(math.exp(middle)) > g:
-            low = middle
-        else:
-            high = middle
-    return math.exp((low + high) / 2)
-
-
-def pinch_off(ic):
-    """(V_P - V_S) / U_T for an inversion coefficient."""
-    return 2 * math.log(math.exp(math.sqrt(ic)) - 1)
-
 
 def beta_multiplier_gmr(ic, k, n):
     """gm1 R_S of a beta multiplier: M1 at IC, M2 = K M1 on R_S, equal currents, bulk of M2 on the substrate.

@@ -116,10 +116,14 @@ GMR_NAMES = ["time", "i_testi", "i_tail_i1", "v_drain_a", "v_drain_b", "v_tail",
              "i_client_out", "v_client_tail", "r_ohm"]
 
 
-def write_gmr(path, first=0.80, second=0.75, testi_scale=1.0, client_sign=1.0, tail=20e-6):
+def write_gmr(path, first=0.80, second=0.75, testi_scale=1.0, client_sign=1.0, tail=20e-6, tau=0.0):
     # client: gm = 160 uS, R = 7500 ohm, step +-1 mV from 12 and 22 us; tester reads 1.188
     time = np.linspace(0, 40e-6, 4001)
     testi = testi_scale * np.where(time < 22e-6, 10.54e-6, np.where(time < 32e-6, 9.46e-6, 20e-6))
+    if tau:
+        # each code 10% high when selected, settling with tau
+        since = time - np.select([time >= 32e-6, time >= 22e-6, time >= 12e-6], [32e-6, 22e-6, 12e-6], -1.0)
+        testi = testi * np.where(since >= 0, 1 + 0.1 * np.exp(-np.maximum(since, 0) / tau), 1)
     drain = np.where(time < 22e-6, first, second)
     step = np.where(time < 12e-6, 0.0, np.where(time < 22e-6, 1e-3, -1e-3))
     columns = [time, testi, time * 0 + tail, drain, drain + 0.02, time * 0 + 0.4, time * 0 + 0.5e-3,
@@ -140,6 +144,16 @@ def test_gmr_bench_from_waveforms(tmp_path, capsys, first, second):
     assert "pair_vds = 0.35\n" in out
     assert "drain_b_mv = 20\n" in out
     assert "tail_v = 0.4\n" in out
+
+
+def test_gmr_bench_testi_settling(tmp_path, capsys):
+    write_gmr(tmp_path)
+    figures.bench_gmr(tmp_path)
+    assert "testi_settle_us = 0\n" in capsys.readouterr().out
+    write_gmr(tmp_path, tau=0.4e-6)
+    figures.bench_gmr(tmp_path)
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(values["testi_settle_us"]) == pytest.approx(0.4 * math.log(1000), abs=0.02)
 
 
 def test_gmr_bench_client_sign(tmp_path, capsys):
@@ -300,3 +314,93 @@ def test_mismatch_bench_dead_or_missing_fails(tmp_path):
           [[1e3], [1e-9], [20e-6], [160e-6], [7500.0]])
     with pytest.raises(figures.BenchError):
         figures.bench_mismatch(tmp_path)
+
+
+COMPLIANCE_NAMES = (["time"] + [f"v_{name}" for name in figures.OUTPUTS] + [f"i_{name}" for name in figures.OUTPUTS]
+                    + ["i_client", "v_cmi"])
+COMPLIANCE_KNEES = [0.30, 0.20, 0.25, 0.22, 0.15, 0.10]
+
+
+def write_compliance(path, knees=COMPLIANCE_KNEES, names=COMPLIANCE_NAMES, current=20e-6, client=1.0):
+    # pins 0.8 V to 20 us, 0.6 V from 25 to 28 us, then 0.6 to 0.05 V by 48 us; each output
+    # falls linearly below its knee, so it leaves the 1% band at 0.99 x knee; the client,
+    # 20 uA ((0.9 - V) / 0.35)^2, carries 20 uA with its tail at 0.55 V
+    time = np.linspace(0, 49e-6, 9801)
+    pin = np.interp(time, [0, 10e-6, 20e-6, 25e-6, 28e-6, 48e-6], [0, 0.8, 0.8, 0.6, 0.6, 0.05])
+    columns = {"time": time, "v_cmi": np.interp(time, [0, 10e-6], [0, 0.9]),
+               "i_client": client * 20e-6 * ((0.9 - pin) / 0.35) ** 2}
+    for name, knee in zip(figures.OUTPUTS, knees):
+        columns[f"v_{name}"] = pin
+        columns[f"i_{name}"] = current * np.minimum(1, pin / knee)
+    write(path / "compliance.txt", names, [columns[name] for name in names])
+
+
+def test_compliance_voltage_known_answer():
+    voltage = np.linspace(0.6, 0.05, 5501)
+    current = 20e-6 * np.minimum(1, voltage / 0.3)
+    assert figures.compliance_voltage(voltage, current, 20e-6) == pytest.approx(0.297, abs=1e-5)
+    # a current that rises out of its band counts as well
+    assert figures.compliance_voltage(voltage, 20e-6 * np.maximum(1, 0.6 / voltage), 20e-6) == pytest.approx(0.6 / 1.01, abs=1e-5)
+
+
+def test_compliance_voltage_never_leaving_the_band_fails():
+    voltage = np.linspace(0.6, 0.05, 551)
+    with pytest.raises(figures.BenchError):
+        figures.compliance_voltage(voltage, voltage * 0 + 20e-6, 20e-6)
+    with pytest.raises(figures.BenchError):
+        figures.compliance_voltage(voltage, voltage * 0 + 10e-6, 20e-6)
+    with pytest.raises(figures.BenchError):
+        figures.compliance_voltage(voltage, voltage * 0, 0.0)
+
+
+@pytest.mark.parametrize("knees", [COMPLIANCE_KNEES, COMPLIANCE_KNEES[::-1]])
+def test_compliance_bench_from_waveforms(tmp_path, capsys, knees):
+    write_compliance(tmp_path, knees)
+    figures.bench_compliance(tmp_path)
+    values = printed(capsys)
+    for name, knee in zip(figures.OUTPUTS, knees):
+        assert values[f"{name}_v"] == pytest.approx(0.99 * knee, abs=1e-4)
+    assert values["worst_v"] == pytest.approx(0.297, abs=1e-4)
+    assert values["client_vgs"] == pytest.approx(0.35, abs=1e-4)
+    assert values["vcmi_min"] == pytest.approx(0.99 * max(knees[:4]) + 0.35, abs=2e-4)
+
+
+def test_compliance_bench_worst_is_a_dac_output(tmp_path, capsys):
+    # the worst of the six may be a DAC output, which does not set vcmi_min
+    write_compliance(tmp_path, [0.20, 0.22, 0.21, 0.18, 0.30, 0.25])
+    figures.bench_compliance(tmp_path)
+    values = printed(capsys)
+    assert values["worst_v"] == pytest.approx(0.297, abs=1e-4)
+    assert values["vcmi_min"] == pytest.approx(0.99 * 0.22 + 0.35, abs=2e-4)
+
+
+def test_compliance_bench_missing_garbled_or_dead_fails(tmp_path):
+    with pytest.raises(figures.BenchError):
+        figures.bench_compliance(tmp_path)
+    write_compliance(tmp_path, names=[name for name in COMPLIANCE_NAMES if name != "i_client"])
+    with pytest.raises(figures.BenchError):
+        figures.bench_compliance(tmp_path)
+    write_compliance(tmp_path, current=0.0)
+    with pytest.raises(figures.BenchError):
+        figures.bench_compliance(tmp_path)
+    write_compliance(tmp_path, knees=[0.30, 0.20, 0.25, 0.22, 0.15, 0.01])
+    with pytest.raises(figures.BenchError):
+        figures.bench_compliance(tmp_path)
+    # a client tail above the sweep's start, or a client that never carries the tail current
+    for client in (100.0, 0.0):
+        write_compliance(tmp_path, client=client)
+        with pytest.raises(figures.BenchError):
+            figures.bench_compliance(tmp_path)
+    (tmp_path / "compliance.txt").write_text(" ".join(COMPLIANCE_NAMES) + "\n" + " ".join(["0"] * 14) + " x\n")
+    with pytest.raises(figures.BenchError):
+        figures.bench_compliance(tmp_path)
+
+
+def test_main_dispatches_compliance(tmp_path, capsys, monkeypatch):
+    write_compliance(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    figures.main(["figures.py", "compliance"])
+    assert printed(capsys)["worst_v"] == pytest.approx(0.297, abs=1e-4)
+    (tmp_path / "compliance.txt").unlink()
+    with pytest.raises(SystemExit):
+        figures.main(["figures.py", "compliance"])

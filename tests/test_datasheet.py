@@ -1,0 +1,45 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import datasheet  # noqa: E402
+
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| gm·R at typical | at least 1.1, at most 1.3 | 1.2304 |  | typ | 1.2304 | 1.2304 | met |
+| detailed-route violations of the decoder | at most 0 |  |  |  |  |  | not measured |
+"""
+
+
+def test_printed_figures(tmp_path):
+    (tmp_path / "post.log").write_text("gmr = 1.2304\ntester_error_pct = -0.23\nnote: none\n")
+    assert datasheet.printed(tmp_path / "post.log") == {"gmr": 1.2304, "tester_error_pct": -0.23}
+    (tmp_path / "post.log").write_text("nothing here\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.printed(tmp_path / "post.log")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.printed(tmp_path / "none.log")
+
+
+def test_rows_table_names_the_source(tmp_path):
+    (tmp_path / "table.md").write_text(TABLE)
+    text = datasheet.rows_table(tmp_path, datasheet.ROOT / "signoff" / "celgm.toml")
+    assert "     - 1.2304\n" in text and "     - not measured\n" in text
+    assert datasheet.WHOLE_IP in text and "routed decoder, OpenROAD" in text
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "table.md").write_text(TABLE.replace("| met |", "| met | extra |"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.rows_table(tmp_path, datasheet.ROOT / "signoff" / "celgm.toml")
+
+
+def test_runs_in_corner_order(tmp_path):
+    for run, value in (("fast_temp_125", 1.22), ("typ", 1.23), ("slow_temp_-40", 1.24)):
+        (tmp_path / "gmr" / run).mkdir(parents=True)
+        (tmp_path / "gmr" / run / "post.log").write_text(f"gmr = {value}\n")
+    assert list(datasheet.runs(tmp_path, "gmr", "post.log")) == ["typ", "slow_temp_-40", "fast_temp_125"]
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.runs(tmp_path, "model", "command.log")
