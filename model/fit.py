@@ -21,11 +21,12 @@ def _checked(gate, current):
     return gate, current
 
 
-def weak_inversion_device(gate, current, celsius, source=0.0):
+def weak_inversion_device(gate, current, celsius, source=0.0, anchor=None):
     """n from the highest gm/ID, I_spec where gm n U_T / I_D = 0.5, V_T0 through that point.
 
     gate and current are magnitudes (a PMOS sweep as V_SG and I_SD), the source at 'source'
-    above the bulk.
+    above the bulk. With an anchor current, I_spec is taken at that current instead, so that the
+    EKV gm/ID is exact where the device works.
     """
     gate, current = _checked(gate, current)
     ut = thermal_voltage(celsius)
@@ -36,9 +37,14 @@ def weak_inversion_device(gate, current, celsius, source=0.0):
     efficiency = np.gradient(current, gate) / current
     n = 1 / (ut * efficiency[usable].max())
     g = np.where(usable, efficiency * n * ut, np.inf)
-    index = int(np.argmin(np.abs(g - 0.5)))
-    if not 0.4 < g[index] < 0.6:
-        raise FitError("the sweep does not reach moderate inversion (IC near 2.5)")
+    if anchor is None:
+        index = int(np.argmin(np.abs(g - 0.5)))
+        if not 0.4 < g[index] < 0.6:
+            raise FitError("the sweep does not reach moderate inversion (IC near 2.5)")
+    else:
+        index = int(np.argmin(np.abs(np.log(current / anchor))))
+        if not (usable[index] and abs(current[index] / anchor - 1) < 0.05 and 0.05 < g[index] < 1):
+            raise FitError(f"the sweep has no usable point near {anchor:g} A")
     ic = ic_of_g(float(g[index]))
     specific = float(current[index]) / ic
     threshold = float(gate[index] - n * (source + ut * pinch_off(ic)))

@@ -20,7 +20,7 @@ import model  # noqa: E402
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 SUPPLIES = (1.08, 1.32)
-SOURCES_V = (0.0, 0.25, 0.6)  # the unit: M1's source, above M2's, and past the client's tail
+SOURCES_V = (0.0, 0.25, 0.4, 0.5, 0.6)  # the unit: M1's source, above M2's, and about the client's tail
 CORE_RANGE_A = (0.3e-6, 15e-6)  # per unit, from M2's 1.25 uA to M1's 10 uA with margin
 DRAIN_V = 0.8  # the client's drains
 GMR_CELLS = ("celgm_core", "celgm_ota", "celgm_startup", "celgm_bank", "celgm_test", "celgm_follow")
@@ -167,7 +167,7 @@ def read_devices(folder, celsius):
         devices[name] = model.weak_inversion_device(sweeps[0][1], sweeps[0][2], celsius)
         if name == "unit":
             devices["unit_large"] = model.large_signal_device(sweeps[:2], celsius, *CORE_RANGE_A)
-            unit_sweeps = [model.weak_inversion_device(g, i, celsius, s) for s, g, i in sweeps]
+            unit_sweeps = sweeps
     return devices, unit_sweeps
 
 
@@ -199,8 +199,12 @@ def block_parameters(folder, head_text, netlist, celsius, vdd):
     current, slope = read_core(folder)
     p = model.Parameters(celsius=celsius, r_unit=r_unit, core_current=current, supply_slope=slope,
                          client=devices["unit"], **devices)
+    # The client's n and I_spec at its own current, between the sweeps around its tail voltage
+    unit_current = current / 2 / model.celgm.CLIENT_UNITS
+    clients = [model.weak_inversion_device(gate, drain, celsius, s, anchor=unit_current)
+               for s, gate, drain in unit_sweeps]
     source = model.client_source_voltage(p, VCMI)
-    return replace(p, client=model.at_source(unit_sweeps, SOURCES_V, source))
+    return replace(p, client=model.at_source(clients, SOURCES_V, source))
 
 
 def transistor_gmr(folder, head_text, netlist, celsius, vdd):

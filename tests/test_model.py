@@ -137,6 +137,18 @@ def test_weak_inversion_fit_recovers_the_device():
     assert fitted.threshold == pytest.approx(0.27, abs=0.005)
 
 
+def test_anchored_fit_is_exact_at_its_current():
+    gate, current = ekv_sweep(1.22, 0.8e-6, 0.27, 27.0)
+    current = current * (1 - 0.05 * current / (current + 5e-6))  # bends away from EKV in strong inversion
+    fitted = model.weak_inversion_device(gate, current, 27.0, anchor=2e-6)
+    index = int(np.argmin(np.abs(current - 2e-6)))
+    efficiency = np.gradient(current, gate)[index] / current[index]
+    expected = model.g_of_ic(current[index] / fitted.specific_current) / (fitted.n * UT27)
+    assert expected == pytest.approx(efficiency, rel=1e-9)
+    with pytest.raises(model.FitError):
+        model.weak_inversion_device(gate, current, 27.0, anchor=1.0)
+
+
 def test_large_signal_fit_recovers_the_device():
     sweeps = [(source, *ekv_sweep(1.18, 0.75e-6, 0.22, 27.0, source)) for source in (0.0, 0.25)]
     fitted = model.large_signal_device(sweeps, 27.0, 0.3e-6, 15e-6)

@@ -10,7 +10,7 @@ The NMOS V_GS differs by about 0.1 V between the ss and ff corners at one curren
 core current (13 to 36 uA), so every level tried spread over 0.09 to 0.13 V.
 
 Attempts, each over typ, slow and fast at -40 and 125 C (scratch operating points in codes 7 and 8, tail from lowest
-to highest):
+to highest), each with its record in `doc/notes/replica-saturation/`:
 1. A 3/1 um level diode under two replica devices: 0.374 to 0.487 V, both rows missed.
 2. Wider and longer level diodes (6/1, 12/1, 6/2 um): 0.25 to 0.47 V, spread 0.11 to 0.13 V.
 3. A resistor R_x of three to thirteen R_S units above the pair's gates, which subtracts a share of I R_S, with level
