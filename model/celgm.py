@@ -1,6 +1,6 @@
 """celgm in EKV terms: the core's current, the client's gm*R, copy currents, mismatch and noise."""
 
-from dataclasses import dataclass, fields, replace
+from dataclasses import dataclass, fields
 
 import numpy as np
 
@@ -277,6 +277,3 @@ def noise_shares(p):
             + 4 * BOLTZMANN * kelvin * FILTER_OHM * sink_gm**2 * filter_gain)
     return {"vp": float(np.sqrt(vp)), "bank": float(np.sqrt(bank)), "total": float(np.sqrt(vp + bank))}
 
-
-def with_current(p, current):
-    return replace(p, core_current=current)

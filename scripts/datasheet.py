@@ -1,6 +1,7 @@
 """The datasheet's tables, written from the run folders of a finished sign-off run of signoff/celgm.toml."""
 
 import argparse
+import json
 import re
 import tomllib
 from pathlib import Path
@@ -109,9 +110,9 @@ def gmr_table(spec):
     body = []
     for run, values in gmr.items():
         modelled = model.get(run, {})
-        body.append([place(run), number(values["gmr"]), number(values["tester"]),
+        body.append([place(run), number(values["gmr"], 5), number(values["tester"], 5),
                      number(values["tester_error_pct"], 2), number(values["testi_settle_us"], 2),
-                     number(modelled["gmr"]) if modelled else "not run",
+                     number(modelled["gmr"], 5) if modelled else "not run",
                      number(modelled["gmr_error_pct"], 2) if modelled else "not run"])
     return list_table("gm·R of the client and of the tester, and the model", [
         "Corner", "Client gm·R", "Tester gm·R", "Tester error (%)", "TESTI settles (µs)", "Model gm·R",
@@ -139,11 +140,115 @@ def model_table(spec):
         "Tail, transistors (V)", "σ(ΔI/I) at 27 °C, model (%)", "Noise at 27 °C, model (pA/√Hz)"], body)
 
 
+# TESTER
+
+def gmr_limits(typical, drift, error, band=0.06):
+    """Lowest and highest reading at 27 C that keeps gm*R within typical x (1 +- band) at every temperature.
+
+    drift is the (lowest, highest) of gm*R(T) / gm*R(27 C), error the (lowest, highest) relative tester error.
+    """
+    low = (1 - band) * typical * (1 + error[1]) / drift[0]
+    high = (1 + band) * typical * (1 + error[0]) / drift[1]
+    if not low < high:
+        raise DatasheetError("drift and tester error leave no window for gm*R")
+    return low, high
+
+
+def csv_columns(path):
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such record")
+    lines = path.read_text().split()
+    names = lines[0].split(",")
+    try:
+        rows = [[float(word) for word in line.split(",")] for line in lines[1:]]
+    except ValueError:
+        raise DatasheetError(f"{path}: unparsed number") from None
+    if len(rows) < 2 or any(len(row) != len(names) for row in rows):
+        raise DatasheetError(f"{path}: rows of another width, or fewer than two")
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+
+
+def model_records(spec):
+    """gm*R and core current against temperature, and gm*R against supply, of each corner's model run."""
+    records = {}
+    for corner in ("typ", "slow", "fast"):
+        folder = spec / "model" / f"{corner}_temp_-40"
+        records[corner] = (csv_columns(folder / f"model_temperature_{corner}.csv"),
+                           csv_columns(folder / f"model_supply_{corner}.csv"))
+    return records
+
+
+def at(record, key, name, value):
+    """A record's column at a value of its key, linear between the two rows around it."""
+    keys = record[key]
+    if not keys[0] <= value <= keys[-1] or any(b <= a for a, b in zip(keys, keys[1:])):
+        raise DatasheetError(f"the model's record does not span {key} = {value:g} in rising order")
+    upper = next(index for index, key_value in enumerate(keys) if key_value >= value)
+    if keys[upper] == value:
+        return record[name][upper]
+    share = (value - keys[upper - 1]) / (keys[upper] - keys[upper - 1])
+    return record[name][upper - 1] + share * (record[name][upper] - record[name][upper - 1])
+
+
+def tester_tables(spec, figures):
+    gmr = runs(spec, "gmr", "post.log")
+    body = [[place(run), number(values["i7_ua"]), number(values["i8_ua"]), number(values["i9_ua"]),
+             number(values["tester"], 5), number(values["gmr"], 5), number(values["tester_error_pct"], 2),
+             number(values["testi_settle_us"], 2)] for run, values in gmr.items()]
+    parts = [list_table("The tester's reading against the client's gm·R", [
+        "Corner", "I7 (µA)", "I8 (µA)", "I9 (µA)", "Tester gm·R", "Client gm·R", "Error (%)",
+        "TESTI settles (µs)"], body)]
+
+    typical = gmr["typ"]["gmr"]
+    error = [values["tester_error_pct"] / 100 for values in gmr.values()]
+    records = model_records(spec)
+    drift, supply, currents = [], [], []
+    for temperature, voltage in records.values():
+        room = at(temperature, "celsius", "gmr", 27.0)
+        drift += [value / room for value in temperature["gmr"]]
+        nominal = at(voltage, "vdd", "gmr", 1.2)
+        supply += [value / nominal for value in voltage["gmr"]]
+        currents.append(at(temperature, "celsius", "core_ua", 27.0))
+    drift_range = (min(drift) * min(supply), max(drift) * max(supply))
+    low, high = gmr_limits(typical, drift_range, (min(error), max(error)))
+
+    one_output = figures["spec.branch_mismatch"] / 100 / 2**0.5
+    copy = figures["spec.testi_accuracy"] / 100
+    spread = 4 * one_output + figures["spec.outputs_match"] / 100
+    rows = [
+        ["gm·R = 22·(I7 − I8)/I9", f"{low:.3f}", f"{high:.3f}",
+         f"±6% of {typical:.4f}, less drift {100 * (drift_range[0] - 1):+.2f} to {100 * (drift_range[1] - 1):+.2f}% "
+         f"and tester error {100 * min(error):+.2f} to {100 * max(error):+.2f}%"],
+        ["I1 to I6 and I9 (µA)", f"{min(currents) * (1 - 4 * one_output - copy):.2f}",
+         f"{max(currents) * (1 + 4 * one_output + copy):.2f}",
+         f"model's core current at 27 °C over the corners ({min(currents):.2f} to {max(currents):.2f} µA), "
+         f"four σ of one output's mismatch ({100 * one_output:.2f}%) and TESTI's error ({100 * copy:.2f}%)"],
+        ["each of I1 to I6 against their mean", f"{-100 * spread:.1f}%", f"{100 * spread:.1f}%",
+         "four σ of one output's mismatch and the worst design spread"],
+        ["supply current, PD low (µA)", "", "400", "the specification's limit"],
+        ["supply current, PD high (µA)", "", "2", "the specification's limit"],
+    ]
+    parts.append(list_table("Limits at 27 °C and 1.20 V", ["Quantity", "Lowest", "Highest", "From"], rows))
+    return parts
+
+
 def write(run, config, label):
+    """The datasheet's tables by the name of the file that each goes to."""
     spec = run / "spec"
-    parts = [f".. Generated by scripts/datasheet.py from {label}; do not edit.\n",
-             rows_table(spec, config), gmr_table(spec), compliance_table(spec), model_table(spec)]
-    return "\n".join(parts)
+    first = f".. Generated by scripts/datasheet.py from {label}; do not edit.\n\n"
+    tables = {"datasheet_rows.rst": rows_table(spec, config), "datasheet_gmr.rst": gmr_table(spec),
+              "datasheet_compliance.rst": compliance_table(spec), "datasheet_model.rst": model_table(spec)}
+    return {name: first + table for name, table in tables.items()}
+
+
+def write_tester(run, label):
+    """The tester's error table and its limits, as two texts."""
+    report = run / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report}: no such report")
+    figures = json.loads(report.read_text())["figures"]
+    first = f".. Generated by scripts/datasheet.py from {label}; do not edit.\n\n"
+    return [first + part for part in tester_tables(run / "spec", figures)]
 
 
 def main(argv=None):
@@ -151,12 +256,18 @@ def main(argv=None):
     parser.add_argument("run", type=Path, help="build/signoff/celgm of a finished sign-off run")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff" / "celgm.toml")
     parser.add_argument("--label", required=True, help="the run, in words, for the generated file's first line")
-    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet_tables.rst")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc")
     options = parser.parse_args(argv)
     try:
-        options.out.write_text(write(options.run, options.config, options.label))
-    except (DatasheetError, KeyError) as error:
+        for name, text in write(options.run, options.config, options.label).items():
+            (options.out / name).write_text(text)
+        error, limits = write_tester(options.run, options.label)
+        (options.out / "tester_error.rst").write_text(error)
+        (options.out / "tester_limits.rst").write_text(limits)
+    except DatasheetError as error:
         raise SystemExit(f"datasheet.py: {error}")
+    except KeyError as error:
+        raise SystemExit(f"datasheet.py: a run printed no figure {error}")
 
 
 if __name__ == "__main__":

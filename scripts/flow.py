@@ -133,8 +133,10 @@ def run_flow(work):
     for folder in ("logs", "objects", "reports", "results", "home"):
         shutil.rmtree(work / folder, ignore_errors=True)
 
-    # KLayout writes its settings under HOME, which is empty in CI.
-    environment = dict(os.environ)
+    # KLayout writes its settings under HOME, which is empty in CI. A parent make's job
+    # server (make -j results) would run ORFS's steps out of order, so its flags are dropped.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEFILES")}
     home = environment.get("HOME", "")
     if not home or not os.access(home, os.W_OK):
         environment["HOME"] = str(work / "home")

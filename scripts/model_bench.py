@@ -235,7 +235,7 @@ def kit_pelgrom():
 
 def write_records(folder, parameters, pelgrom, corner):
     rows = ["celsius,gmr,core_ua,model_core_ua"]
-    for celsius in np.arange(-40, 126, 5.0):
+    for celsius in np.union1d(np.arange(-40, 126, 5.0), TEMPERATURES):
         p = model.interpolate(parameters, celsius)
         rows.append(f"{celsius:g},{model.gmr(p):.6g},{1e6 * p.core_current:.6g},{1e6 * model.core_current(p):.6g}")
     (folder / f"model_temperature_{corner}.csv").write_text("\n".join(rows) + "\n")
@@ -288,6 +288,7 @@ def main():
     figures.say("threshold_v", here.unit_large.threshold)
     figures.say("r_unit_ohm", here.r_unit)
     figures.say("supply_slope_pct_per_v", 100 * here.supply_slope)
+    figures.say("client_current_gain", model.current_gain(here))
     figures.say("client_tail_v", model.client_source_voltage(here, VCMI))
     figures.say("transistor_client_tail_v", transistors["client_tail_v"])
 

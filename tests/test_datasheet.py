@@ -43,3 +43,23 @@ def test_runs_in_corner_order(tmp_path):
     assert list(datasheet.runs(tmp_path, "gmr", "post.log")) == ["typ", "slow_temp_-40", "fast_temp_125"]
     with pytest.raises(datasheet.DatasheetError):
         datasheet.runs(tmp_path, "model", "command.log")
+
+
+def test_gmr_limits_known_answer():
+    low, high = datasheet.gmr_limits(1.2, (0.99, 1.01), (-0.003, 0.001))
+    assert low == pytest.approx(0.94 * 1.2 * 1.001 / 0.99)
+    assert high == pytest.approx(1.06 * 1.2 * 0.997 / 1.01)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.gmr_limits(1.2, (0.9, 1.1), (0, 0))
+
+
+def test_record_reading(tmp_path):
+    (tmp_path / "r.csv").write_text("celsius,gmr\n-40,1.22\n27,1.23\n")
+    record = datasheet.csv_columns(tmp_path / "r.csv")
+    assert datasheet.at(record, "celsius", "gmr", 27.0) == 1.23
+    assert datasheet.at(record, "celsius", "gmr", -6.5) == pytest.approx(1.225)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.at(record, "celsius", "gmr", 30.0)
+    (tmp_path / "r.csv").write_text("celsius,gmr\n-40,1.22\n27,abc\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.csv_columns(tmp_path / "r.csv")

@@ -65,15 +65,18 @@ The tester holds TESTI at 0.8 V for codes 7 to 9 and computes gm·R = 22·(I7 �
 
 ## Results
 
-The figures below come from the `signoff run signoff/celgm.toml` that CI makes, on the extracted netlists of
-the core, OTA, start-up and bank (capacitance only) with the test block, the follower and the decoder from their
+The figures below come from the clean-clone CI run of commit 03a3494, in which `signoff run signoff/celgm.toml`
+ended SIGNOFF OPEN with only `replica_saturation` open. The core, OTA, start-up and bank are simulated from their
+extracted layouts (capacitance only), and the test block, the follower and the decoder's cells from their
 schematics. Where a row is judged at several corners, the figure is the worst one and the corner is named.
-`make results` reruns the benches at typical.
+The datasheet (`doc/datasheet.rst`) has every row with its run, the errors before trim, the outputs' compliance
+and the model; the tester procedure is `doc/tester.rst`.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
 | gm·R at typical | 1.10 to 1.30 | 1.2304 | `gmr` |
 | gm·R over corners, both temperature ends | within 6% of typical (stretch 4%) | 1.2230 (fast, −40 °C, −0.61%) to 1.2431 (slow, 125 °C, +1.03%) | `gmr` |
+| model gm·R against the transistors | ±1.5% | −0.48% (fast, 125 °C) to +0.73% (slow, 125 °C) | `model` |
 | V(A) − V(B) (project) | ±3 mV | 1.60 mV (slow, 125 °C) | `gmr` |
 | tester's read against the client (project) | ±1% | −0.29% (slow, 125 °C) | `gmr` |
 | replica tail voltage (project) | 0.38 V | 0.384 V (fast, −40 °C) | `gmr` |
@@ -90,7 +93,12 @@ schematics. Where a row is judged at several corners, the figure is the worst on
 | TESTI against the selected output | 2% | 0.75% (fast, TESTI at 0.5 V) | `testi` |
 | OTA loop phase margin | 45° | 69° (fast, 125 °C) | `loop` |
 | follower loop phase margin (project) | 45° | 59° (fast, −40 °C) | `follow` |
+| output compliance, within 1% of the current at 0.6 V (project) | 0.45 V | 0.434 V (slow, 125 °C) | `compliance` |
+| lowest modulator input common mode (project) | 0.9 V | 0.863 V (slow, 125 °C) | `compliance` |
 | line regulation (stretch) | 1% | 0.45% (fast) | `linereg` |
+| decoder bench and reset test, failures | 0 | 0 (2,338 vectors, 1,024 changes of code; the gate netlist also 0) | `logic` |
+| decoder setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 2.73 ns and 5.47 ns | `flow` |
+| decoder detailed-route violations | 0 | 0 | `flow` |
 
 Each drawn block also has a configuration of its own, `signoff/celgm_BLOCK.toml`, with zero DRC errors in the
 kit's KLayout deck, an LVS match and one row on the extracted block, at typical, slow and fast:
@@ -102,26 +110,41 @@ kit's KLayout deck, an LVS match and one row on the extracted block, at typical,
 | `celgm_startup` | 29.3 × 23.2 µm | injector current while the core runs, at most 10 nA | 1.5 nA (fast) |
 | `celgm_bank` | 55.4 × 125.4 µm | worst of eight outputs against their mean, at most 1% | 0% (no mismatch drawn) |
 
-`make magic-drc` runs Magic's full DRC on the four blocks, with 0 errors each. The two planted faults are
-caught: a start-up pull-down drawn at 1 µm instead of 10 µm fails the start-up block's row, and dummies wired to
-their neighbour's drain fail the bank's LVS.
+`make magic-drc` runs Magic's full DRC on the four blocks, with 0 errors each. The four planted faults are
+caught, each by the row that it moves:
 
-The open rows and the parts still to come are listed in `signoff/pending`, which CI prints. The `shares`
-bench, which `make results` runs and no row reads, splits the typical supply current into the blocks.
+| Fault | Caught by |
+|---|---|
+| start-up pull-down drawn at 1 µm instead of 10 µm | the start-up block's injector row |
+| bank dummies wired to their neighbour's drain | the bank's LVS |
+| R_S of nine rppd units instead of ten, in schematic and layout | `gmr_typical` (1.376 against at most 1.30) |
+| the reverse step decoded on code 9 instead of 8 | `logic_bench` (1,040 failures) |
+
+The open rows are listed in `signoff/pending`, which CI prints. The `shares` bench, which `make results` runs
+and no row reads, splits the typical supply current into the blocks.
+
+![gm·R against temperature](doc/gmr_temperature.png)
 
 ![Layout of the core](doc/layout_core.png)
 
-![Start-up and power-down at typical](doc/startup_typ.png)
+The plots of `doc/` (gm·R against temperature, start-up, the noise spectrum and the mismatch histogram) are drawn
+by `scripts/plots.py` from that CI run's folders, and the datasheet's tables by `scripts/datasheet.py`
+(`make plots datasheet-tables SIGNOFF_RUN=... RUN=...` after a sign-off run). The layout pictures are drawn by
+`scripts/layout_png.py` from the GDS that `make layout` builds.
 
-The start-up plot is drawn by `scripts/plots.py` from the waveforms of the CI run's `top` bench at typical
-(extracted blocks); its supply trace is the supply source alone, without the client pair's 20 µA, which the
-benches feed from a drain source. The layout picture is drawn by `scripts/layout_png.py` from the GDS that
-`make layout` builds.
+## Model
+
+The Python package `model/` (NumPy only) writes the core, the client's gm·R, the copies, mismatch and noise in EKV
+terms. Its parameters come from block runs that the `model` bench makes at the same corner and at -40, 27 and
+125 °C: device sweeps, the product resistor, and the extracted core with its OTA and start-up. The bench then runs
+the whole IP's `gmr` deck at that corner and prints the model's error. Records too long for CI on the transistors
+(gm·R over temperature in 5 °C steps, the supply sweep, 1,000 mismatch samples) come from the model and are
+written beside each run.
 
 ## Tools and commands
 
-The project needs ngspice, Yosys, KLayout, Magic, netgen, GNU make, Python 3 and the IHP SG13G2 kit under
-`$PDK_ROOT`. Its sign-off is `signoff`, a command installed on the machine that judges the benches against the
+The project needs ngspice, Yosys, KLayout, Magic, netgen, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME`, GNU make, Python 3 and the IHP SG13G2 kit under `$PDK_ROOT`. Its sign-off is `signoff`, a command installed on the machine that judges the benches against the
 locked limits in `signoff/celgm.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -129,7 +152,7 @@ On a fresh machine, these two commands do all of the set-up:
 
 | Command | What it does |
 |---|---|
-| `make setup results` | installs the Python packages, builds the decoder and the layouts, runs every bench at typical and 27 °C side by side and prints the table of figures (about 3 min on 8 cores) |
+| `make setup results` | installs the Python packages, builds the decoder and the layouts, runs every bench at typical and 27 °C side by side and prints the table of figures (2.5 min on 8 cores in a clean clone) |
 | `make setup check` | installs the Python packages, builds, runs the project's pytest tests and Magic's DRC, and then `signoff run` on every configuration in `signoff/` |
 
 Other targets, none of them in CI:
@@ -143,9 +166,10 @@ Other targets, none of them in CI:
 | `make crossed` | the `top`, `gmr`, `loop` and `testi` benches at the crossed corners, written to `doc/crossed_corners.md` |
 | `make gmid` | the gm/ID tables in `build/gmid` |
 | `make decode` | the decoder synthesised to `build/spice/celgm_decode.spice` |
+| `make plots`, `make datasheet-tables` | the plots and generated tables of `doc/` from a finished sign-off run |
 
 CI runs `.ci/run`, which checks the tools, runs `make setup`, `make all` and `make check`, and prints
-`signoff/pending`. Its last run on a clean clone with an empty HOME took 8.0 min on 8 cores, of which 7.6 min for
+`signoff/pending`. Its last run on a clean clone with an empty HOME took 9.4 min on 8 cores, of which 9.0 min for
 the check: pytest, Magic's DRC and the five `signoff run`s.
 
 ## Layout of the project
@@ -154,9 +178,11 @@ the check: pytest, Magic's DRC and the five `signoff run`s.
 |---|---|
 | `spice/` | one subcircuit a file: `celgm_core`, `celgm_ota`, `celgm_startup`, `celgm_bank`, `celgm_test`, `celgm_follow`, and the top `celgm` |
 | `rtl/` | the decoder in SystemVerilog and its make rules |
+| `model/` | the Python model: EKV relations, the fits and the celgm equations |
+| `flow/` | the OpenROAD-flow-scripts configuration of the decoder |
 | `layout/` | the gdstk script that places and wires the drawn blocks, with its own README |
-| `bench/` | ngspice decks, one a bench, and the loads of the outputs |
-| `scripts/` | gm/ID tables, the core scan, the bench figures, the crossed corners, PCells, Magic's DRC, synthesis and netlist conversion |
+| `bench/` | ngspice decks, one a bench, the loads of the outputs, and the decoder's Icarus bench in `bench/logic/` |
+| `scripts/` | gm/ID tables, the core scan, the bench figures, the model, logic and flow benches, the crossed corners, PCells, Magic's DRC, synthesis, netlist conversion, plots and the datasheet's tables |
 | `signoff/` | the locked limits, the project's configurations and the pending list |
 | `tests/` | pytest tests of the scripts, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | sizing, design review, crossed corners, layout pictures and notes |
+| `doc/` | datasheet, tester procedure, sizing, design review, crossed corners, plots, layout pictures and notes |
