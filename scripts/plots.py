@@ -1,7 +1,6 @@
 """Plots for the documents, drawn from the run folders of a finished sign-off run of signoff/celgm.toml."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import datasheet  # noqa: E402
 import figures  # noqa: E402
 
 CORNERS = ("typ", "slow", "fast")
@@ -19,32 +19,16 @@ COLOURS = {"typ": "black", "slow": "tab:blue", "fast": "tab:red"}
 TEMPERATURE_ENDS = (-40, 125)
 
 
-class PlotError(Exception):
-    """A run folder or file that the plot needs and that is missing or garbled."""
-
-
 def printed(path, name):
-    """A figure that a run printed as 'name = number' in post.log or command.log."""
-    if not path.is_file():
-        raise PlotError(f"{path}: no such log")
-    found = re.search(rf"^{name} = (\S+)$", path.read_text(), re.MULTILINE)
-    if not found:
-        raise PlotError(f"{path}: no figure {name}")
-    return float(found.group(1))
+    """One figure of a run's log."""
+    values = datasheet.printed(path)
+    if name not in values:
+        raise datasheet.DatasheetError(f"{path}: no figure {name}")
+    return values[name]
 
 
 def read_csv(path):
-    if not path.is_file():
-        raise PlotError(f"{path}: no such record")
-    lines = path.read_text().split()
-    names = lines[0].split(",")
-    try:
-        rows = np.array([[float(word) for word in line.split(",")] for line in lines[1:]])
-    except ValueError:
-        raise PlotError(f"{path}: unparsed number") from None
-    if rows.ndim != 2 or rows.shape[1] != len(names) or len(rows) < 2:
-        raise PlotError(f"{path}: rows of another width, or fewer than two")
-    return {name: rows[:, index] for index, name in enumerate(names)}
+    return {name: np.asarray(column) for name, column in datasheet.csv_columns(path).items()}
 
 
 def finish(figure, out):
@@ -113,7 +97,7 @@ def noise_spectrum(spec, out):
 def mismatch_histogram(spec, out):
     folders = sorted((spec / "mismatch").glob("typ_sample_*"))
     if len(folders) < 10:
-        raise PlotError(f"{spec / 'mismatch'}: fewer than ten mismatch samples")
+        raise datasheet.DatasheetError(f"{spec / 'mismatch'}: fewer than ten mismatch samples")
     transistors = np.array([printed(folder / "post.log", "gmr") for folder in folders])
     samples = read_csv(spec / "model" / "typ_temp_-40" / "model_mismatch_typ.csv")["gmr"]
     figure, axis = plt.subplots(figsize=(6, 3.4))
@@ -139,10 +123,11 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("doc"))
     options = parser.parse_args(argv)
     spec = options.run / "spec"
+    options.out.mkdir(parents=True, exist_ok=True)
     try:
         for name, plot in PLOTS.items():
             plot(spec, options.out / f"{name}.png")
-    except (figures.BenchError, PlotError) as error:
+    except (figures.BenchError, datasheet.DatasheetError) as error:
         raise SystemExit(f"plots.py: {error}")
 
 

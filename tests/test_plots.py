@@ -11,9 +11,9 @@ def test_printed_figure(tmp_path):
     log = tmp_path / "post.log"
     log.write_text("gm_us = 164.2\ngmr = 1.2304\n")
     assert plots.printed(log, "gmr") == pytest.approx(1.2304)
-    with pytest.raises(plots.PlotError):
+    with pytest.raises(plots.datasheet.DatasheetError):
         plots.printed(log, "tester")
-    with pytest.raises(plots.PlotError):
+    with pytest.raises(plots.datasheet.DatasheetError):
         plots.printed(tmp_path / "none.log", "gmr")
 
 
@@ -22,8 +22,8 @@ def test_record(tmp_path):
     record.write_text("celsius,gmr\n-40,1.23\n27,1.24\n")
     assert list(plots.read_csv(record)["gmr"]) == [1.23, 1.24]
     record.write_text("celsius,gmr\n-40,1.23\n27,x\n")
-    with pytest.raises(plots.PlotError):
+    with pytest.raises(plots.datasheet.DatasheetError):
         plots.read_csv(record)
     record.write_text("celsius,gmr\n-40,1.23\n27\n")
-    with pytest.raises(plots.PlotError):
+    with pytest.raises(plots.datasheet.DatasheetError):
         plots.read_csv(record)
