@@ -194,7 +194,9 @@ def bench_top(folder, corner_vdd):
     say("restart_us", 1e6 * settling_time(time, currents, final, RELEASE_S, after=RELEASE_S))
 
 
-def bench_gmr(folder):
+def gmr_figures(folder):
+    """The client's and the tester's gm*R and their conditions, by name."""
+    values = {}
     table = read_table(folder / "gmr.txt")
     time, testi = column(table, "time"), column(table, "i_testi")
     require_running(1e6 * window_mean(time, column(table, "i_tail_i1"), *NORMAL), "tail_i1")
@@ -211,31 +213,37 @@ def bench_gmr(folder):
     resistance = window_mean(time, column(table, "r_ohm"), *CODE_PLUS)
     client_gmr = gm * resistance
     client_tail = min(window_mean(time, column(table, "v_client_tail"), *window) for window in windows)
-    say("gm_us", 1e6 * gm)
-    say("r_ohm", resistance)
-    say("gmr", client_gmr)
-    say("vab_mv", max((1e3 * window_mean(time, column(table, "v_ab"), *window) for window in windows), key=abs))
-    say("client_tail_v", client_tail)
+    values["gm_us"] = 1e6 * gm
+    values["r_ohm"] = resistance
+    values["gmr"] = client_gmr
+    values["vab_mv"] = max((1e3 * window_mean(time, column(table, "v_ab"), *window) for window in windows), key=abs)
+    values["client_tail_v"] = client_tail
 
     # TESTER
     current_plus = window_mean(time, testi, *CODE_PLUS)
     current_minus = window_mean(time, testi, *CODE_MINUS)
     current_ref = window_mean(time, testi, *CODE_REF)
-    say("i7_ua", 1e6 * current_plus)
-    say("i8_ua", 1e6 * current_minus)
-    say("i9_ua", 1e6 * current_ref)
+    values["i7_ua"] = 1e6 * current_plus
+    values["i8_ua"] = 1e6 * current_minus
+    values["i9_ua"] = 1e6 * current_ref
     tester = gm_r(current_plus, current_minus, current_ref)
-    say("tester", tester)
-    say("tester_error_pct", 100 * (tester / client_gmr - 1))
+    values["tester"] = tester
+    values["tester_error_pct"] = 100 * (tester / client_gmr - 1)
     drain_a, drain_b, tail = column(table, "v_drain_a"), column(table, "v_drain_b"), column(table, "v_tail")
-    say("pair_vds", min(window_mean(time, drain_a - tail, *window) for window in windows))
-    say("drain_b_mv", max((1e3 * window_mean(time, drain_b - drain_a, *window) for window in windows), key=abs))
+    values["pair_vds"] = min(window_mean(time, drain_a - tail, *window) for window in windows)
+    values["drain_b_mv"] = max((1e3 * window_mean(time, drain_b - drain_a, *window) for window in windows), key=abs)
     settled = [settling_time(time, [testi], [window_mean(time, testi, *window)], change, TESTI_BAND, change, window[1])
                for change, window in zip(CODE_CHANGES_S, (CODE_PLUS, CODE_MINUS, CODE_REF))]
-    say("testi_settle_us", 1e6 * max(settled))
+    values["testi_settle_us"] = 1e6 * max(settled)
     tester_tail = min(window_mean(time, tail, *window) for window in windows)
-    say("tester_tail_v", tester_tail)
-    say("tail_v", min(tester_tail, client_tail))
+    values["tester_tail_v"] = tester_tail
+    values["tail_v"] = min(tester_tail, client_tail)
+    return values
+
+
+def bench_gmr(folder):
+    for name, value in gmr_figures(folder).items():
+        say(name, value)
 
 
 def bench_testi(folder):

@@ -1,8 +1,6 @@
 """The model bench: block runs at three temperatures, the model's parameters and figures, and the
 whole IP's gmr deck at the same corner, compared."""
 
-import contextlib
-import io
 import os
 import re
 import subprocess
@@ -209,11 +207,7 @@ def block_parameters(folder, head_text, netlist, celsius, vdd):
 
 def transistor_gmr(folder, head_text, netlist, celsius, vdd):
     simulate(folder, "gmr", gmr_deck(header(head_text, celsius, vdd), netlist))
-    printed = io.StringIO()
-    with contextlib.redirect_stdout(printed):
-        figures.bench_gmr(folder)
-    values = dict(re.findall(r"^(\w+) = (\S+)$", printed.getvalue(), re.MULTILINE))
-    return {name: float(value) for name, value in values.items()}
+    return figures.gmr_figures(folder)
 
 
 def kit_pelgrom():

@@ -32,7 +32,7 @@ of the OTA's output floor when slow and hot. The loop is compensated by 3 pF fro
 resistor. The replica device, the transconductor that the modulator is built from, is five units at 10 µA,
 a fifth of M1's inversion coefficient, which holds gm·R within −0.6 to +1.0% of typical over the corners. R is eleven
 units of R_S's rppd, so gm·R is 1.23 at typical. An injection start-up pulls current into M1 until the core
-runs, and then draws about 0.8 µA. The bank copies the core through a PMOS feed into its own reference at
+runs, and then draws about 0.8 µA (these figures from the CI run named under Results, extracted blocks). The bank copies the core through a PMOS feed into its own reference at
 gm/ID ≈ 8. The test block holds the replica pair with an on-chip gate bias, the step resistor R_t = R/22 and
 the transmission gates that steer one branch to TESTI; a follower holds drain B at drain A while the pair
 is read. The decoder is synthesised to the kit's standard cells and simulated as their transistors.
