@@ -65,7 +65,7 @@ The tester holds TESTI at 0.8 V for codes 7 to 9 and computes gm·R = 22·(I7 �
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit eced7e6, in which `signoff run signoff/celgm.toml`
+The figures below come from the clean-clone CI run of commit 106ba20, in which `signoff run signoff/celgm.toml`
 ended SIGNOFF OPEN with only `replica_saturation` open. The core, OTA, start-up and bank are simulated from their
 extracted layouts (capacitance only), and the test block, the follower and the decoder's cells from their
 schematics. Where a row is judged at several corners, the figure is the worst one and the corner is named.
@@ -169,7 +169,7 @@ Other targets, none of them in CI:
 | `make plots`, `make datasheet-tables` | the plots and generated tables of `doc/` from a finished sign-off run |
 
 CI runs `.ci/run`, which checks the tools, runs `make setup`, `make all` and `make check`, and prints
-`signoff/pending`. Its last run on a clean clone with an empty HOME took 9.2 min on 8 cores, of which 8.9 min for
+`signoff/pending`. Its last run on a clean clone with an empty HOME took 9.5 min on 8 cores, of which 9.2 min for
 the check: pytest, Magic's DRC and the five `signoff run`s.
 
 ## Layout of the project
