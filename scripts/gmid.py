@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import spiceinit  # noqa: E402
 from model.ekv import g_of_ic, ic_of_g, pinch_off, thermal_voltage  # noqa: E402
 
 WIDTH_UM = 10.0
@@ -95,9 +96,7 @@ def run_sweep(device, corner, lengths=LENGTHS_UM):
     section, celsius = CORNERS[corner]
     with tempfile.TemporaryDirectory() as folder:
         Path(folder, "sweep.sp").write_text(deck(device, section, celsius, lengths))
-        osdi = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
-        Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-            f"osdi {osdi / name}\n" for name in ("psp103.osdi", "r3_cmc.osdi")))
+        spiceinit.write(folder)
         done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
         if done.returncode != 0 or not Path(folder, "sweep.txt").exists():
             raise TableError(f"ngspice failed for {device} at {corner}: {done.stdout[-400:]}{done.stderr[-400:]}")

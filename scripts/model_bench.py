@@ -15,6 +15,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 
 import figures  # noqa: E402
 import model  # noqa: E402
+import spiceinit  # noqa: E402
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 SUPPLIES = (1.08, 1.32)
@@ -136,16 +137,9 @@ def gmr_deck(head, netlist):
 
 # RUNS
 
-def spiceinit(folder):
-    osdi = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
-    names = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n"
-                                       + "".join(f"osdi {osdi / name}\n" for name in names))
-
-
 def simulate(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    spiceinit.write(folder)
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -264,7 +258,7 @@ def main():
         here = parameters[TEMPERATURES.index(celsius)]
         transistors = transistor_gmr(folder, head_text, netlist, celsius, vdd)
         samples = write_records(folder, parameters, pelgrom, corner)
-    except (ModelBenchError, model.FitError, figures.BenchError, ValueError) as error:
+    except (ModelBenchError, model.FitError, figures.BenchError, spiceinit.SpiceinitError, ValueError) as error:
         raise SystemExit(f"model_bench.py: {error}")
 
     # AGREEMENT

@@ -9,11 +9,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import spiceinit
+
 ROOT = Path(__file__).resolve().parent.parent
 if "PDK_ROOT" not in os.environ:
     sys.exit("scan_core.py: PDK_ROOT is not set")
 MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = MODELS.parent / "osdi"
 UNIT = "w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u"
 RPPD_UNIT = "rppd w=2u l=5u"
 CLIENT_DRAIN_V = 0.8
@@ -157,9 +158,7 @@ def spread_pct(values, typical):
 def prepare(folder):
     """A run folder with the ngspice start-up file that loads the kit's compiled models."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n"
-        + "".join(f"osdi {OSDI / name}\n" for name in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    spiceinit.write(folder)
 
 
 def run(folder, case, core_file, replica_units, r_units, vp_drop):
