@@ -40,18 +40,23 @@ Iinject vss xdut.vp dc 0 ac 0
 op
 let core_ua = 1e6*i(vam_tail_i1)
 print core_ua
-* Ten points a decade from 1 kHz put 1 MHz at index 30
-noise v(probe) vcmi dec 10 1k 100meg
+* Forty points a decade from 1 kHz put 1 MHz at index 120 and the band from 0.1 to 10 MHz at 80 to 160
+noise v(probe) vcmi dec 40 1k 100meg
 setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise_spectrum.txt onoise_spectrum
 
-let noise_hz = frequency[30]
+let noise_hz = frequency[120]
 print noise_hz
-let in_raw = onoise_spectrum[30]
+let in_raw = onoise_spectrum[120]
 let in_1mhz = in_raw*1e12
 print in_1mhz
+let band_low_hz = frequency[80]
+let band_high_hz = frequency[160]
+let band = onoise_spectrum[80,160]
+let in_band_max = vecmax(band)*1e12
+print band_low_hz band_high_hz in_band_max
 
 * The share through VP is VP's own noise times the transfer from VP to the output.
 * What remains is the bank's reference, feed, filter and sink.

@@ -52,7 +52,8 @@ Cw_vp vp vss 20f
 Cw_run run vss 10f
 Cw_run_n run_n vss 10f
 
-.tran 10n 48.2u
+* Steps of at most 100 ns; the error control shortens them at every edge and settling time is interpolated
+.tran 10n 48.2u 0 100n
 .control
 set wr_singlescale
 set wr_vecnames

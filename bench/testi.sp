@@ -35,7 +35,8 @@ Rtsel0 tsel0_drive tsel0 1k
 
 Xdut vdd vss pd tsel3 tsel2 tsel1 tsel0 testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q celgm
 
-.tran 10n 50.2u
+* Steps of at most 100 ns; the error control shortens them at every edge and settling time is interpolated
+.tran 10n 50.2u 0 100n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -80,7 +80,9 @@ def settling_time(time, signals, finals, t0, band=0.05, after=None, until=None):
     """Last time any signal lies outside final x (1 +- band), less t0, and 0 when that was before t0.
 
     Only samples from 'after' to 'until' are looked at (the event and the next one); a signal
-    that never enters its band is unsettled and gives the window's end.
+    that never enters its band is unsettled and gives the window's end. The entry into the band is
+    interpolated between the last sample outside it and the next, so the figure does not follow
+    the simulator's step.
     """
     after = time[0] if after is None else after
     until = time[-1] if until is None else until
@@ -88,9 +90,16 @@ def settling_time(time, signals, finals, t0, band=0.05, after=None, until=None):
     for signal, final in zip(signals, finals):
         if not final > 0:
             raise BenchError(f"final current {final:g} is not positive, so the circuit never ran")
-        outside = (np.abs(signal - final) > band * final) & (time >= after) & (time <= until)
-        if outside.any():
-            last = max(last, time[np.nonzero(outside)[0][-1]])
+        excess = np.abs(signal - final) - band * final
+        inside_window = (time >= after) & (time <= until)
+        outside = (excess > 0) & inside_window
+        if not outside.any():
+            continue
+        k = np.nonzero(outside)[0][-1]
+        entry = time[k]
+        if k + 1 < len(time) and inside_window[k + 1]:
+            entry += excess[k] / (excess[k] - excess[k + 1]) * (time[k + 1] - time[k])
+        last = max(last, entry)
     return max(0.0, last - t0)
 
 

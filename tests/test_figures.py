@@ -38,6 +38,13 @@ def test_settling_time_known_answer():
     assert figures.settling_time(time, [signal], [20.0], t0=8e-6) == pytest.approx(expected, abs=2e-9)
 
 
+def test_settling_time_on_a_coarse_grid_is_interpolated():
+    time = np.linspace(0, 20e-6, 201)
+    signal = step(time, 9e-6, 20.0)
+    expected = 9e-6 + math.log(20) / 5 * 1e-6 - 8e-6
+    assert figures.settling_time(time, [signal], [20.0], t0=8e-6) == pytest.approx(expected, abs=5e-9)
+
+
 def test_settling_before_t0_gives_zero():
     time = np.linspace(0, 20e-6, 2001)
     signal = step(time, 1e-6, 20.0)
@@ -218,7 +225,8 @@ def test_top_bench_from_waveforms(tmp_path, capsys):
     figures.bench_top(tmp_path, 1.2)
     values = printed(capsys)
     mean = sum(TOP_FINALS_UA) / 6
-    assert values["startup_us"] == pytest.approx(0.5, abs=1e-6)
+    # the steps lie between two 10 ns samples, where the band's entry is interpolated
+    assert values["startup_us"] == pytest.approx(0.5, abs=0.01)
     assert values["final_ua"] == pytest.approx(19.8)
     assert values["output_error_pct"] == pytest.approx(1.5, rel=1e-5)
     assert values["output_spread_pct"] == pytest.approx(100 * (20.3 / mean - 1), rel=1e-5)
@@ -226,7 +234,7 @@ def test_top_bench_from_waveforms(tmp_path, capsys):
     assert values["idd_ua"] == pytest.approx(250 + TOP_FINALS_UA[0])
     assert values["idd_pd_ua"] == pytest.approx(0.5)
     assert values["ota_tail_vds"] == pytest.approx(0.22)
-    assert values["restart_us"] == pytest.approx(0.3, abs=1e-6)
+    assert values["restart_us"] == pytest.approx(0.3, abs=0.01)
     assert not [name for name in values if name.startswith("pd_")]
 
 
