@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
@@ -101,7 +102,7 @@ Xota vdd vss b a vp run run_n celgm_ota
 Xstartup vdd vss vp a run run_n celgm_startup
 Cvp vp vss 1p
 .control
-tran 20n 40u
+tran 20n 40u 0 100n
 set wr_singlescale
 set wr_vecnames
 let i_core = i(vcore) / 2
@@ -252,11 +253,17 @@ def main():
     if celsius not in TEMPERATURES:
         raise SystemExit(f"model_bench.py: {celsius:g} C is not one of the block runs' {TEMPERATURES}")
 
+    # The block runs at three temperatures and the whole IP's gmr deck run side by side, one
+    # ngspice process each, because the gmr deck alone sets the bench's time.
     try:
-        parameters = [block_parameters(folder / f"blocks_{t:g}", head_text, netlist, t, vdd) for t in TEMPERATURES]
+        with ThreadPoolExecutor(max_workers=len(TEMPERATURES) + 1) as pool:
+            whole = pool.submit(transistor_gmr, folder, head_text, netlist, celsius, vdd)
+            blocks = [pool.submit(block_parameters, folder / f"blocks_{t:g}", head_text, netlist, t, vdd)
+                      for t in TEMPERATURES]
+            parameters = [block.result() for block in blocks]
+            transistors = whole.result()
         pelgrom = kit_pelgrom()
         here = parameters[TEMPERATURES.index(celsius)]
-        transistors = transistor_gmr(folder, head_text, netlist, celsius, vdd)
         samples = write_records(folder, parameters, pelgrom, corner)
     except (ModelBenchError, model.FitError, figures.BenchError, spiceinit.SpiceinitError, ValueError) as error:
         raise SystemExit(f"model_bench.py: {error}")
