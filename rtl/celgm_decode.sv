@@ -19,12 +19,15 @@ module celgm_decode (
     output logic       \ref ,  // escaped, ref is a SystemVerilog keyword
     output logic       ref_n,
     output logic       step,
-    output logic       step_n
+    output logic       step_n,
+    output logic       active,
+    output logic       active_n
 );
 
   logic [3:0] high;      // tsel[3:2] one-hot
   logic [3:0] low;       // tsel[1:0] one-hot
   logic       seven_n;   // code 7 while running, active low
+  logic       tester;    // codes 7 to 9
 
   // RUN
   celgm_decode_invert invert_pd  (.in(pd),  .out(run));
@@ -37,6 +40,7 @@ module celgm_decode (
       low[k]  = tsel[1:0] == 2'(k);
     end
     seven_n = !(run && high[1] && low[3]);
+    tester  = high[1] && low[3] || high[2] && (low[0] || low[1]);
   end
 
   // OUTPUT PAIRS
@@ -59,6 +63,10 @@ module celgm_decode (
       .pd(pd), .run(run), .sel({high[2], low[1]}), .out(\ref ), .out_n(ref_n));
   celgm_decode_pair #(.WIDTH(1)) pair_step (
       .pd(pd), .run(run), .sel(ref_n), .out(step), .out_n(step_n));
+
+  // TEST BLOCK BIAS
+  celgm_decode_pair #(.WIDTH(1)) pair_active (
+      .pd(pd), .run(run), .sel(tester), .out(active), .out_n(active_n));
 
 endmodule
 

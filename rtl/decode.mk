@@ -7,7 +7,7 @@ DECODE_LIBERTY = build/synth/sg13g2_stdcell_typ_1p20V_25C.lib
 DECODE_PORTS = vdd vss pd tsel3 tsel2 tsel1 tsel0 run run_n \
 	pin1 pin2 pin3 pin4 pin5 pin6 pin1_n pin2_n pin3_n pin4_n pin5_n pin6_n \
 	tst1 tst2 tst3 tst4 tst5 tst6 tst1_n tst2_n tst3_n tst4_n tst5_n tst6_n \
-	rep rep_n dump dump_n fwd fwd_n rev rev_n ref ref_n step step_n
+	rep rep_n dump dump_n fwd fwd_n rev rev_n ref ref_n step step_n active active_n
 
 .PHONY: decode
 decode: build/spice/celgm_decode.spice

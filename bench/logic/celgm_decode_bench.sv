@@ -15,12 +15,13 @@ module celgm_decode_bench;
     logic       rev;
     logic       reference;
     logic       step;
+    logic       active;
   } outputs_t;
 
   logic       pd = 1'b1;  // asserted from power-up
   logic [3:0] tsel;
   wire        run, run_n, rep, rep_n, dump, dump_n, fwd, fwd_n;
-  wire        rev, rev_n, reference, ref_n, step, step_n;
+  wire        rev, rev_n, reference, ref_n, step, step_n, active, active_n;
   wire  [6:1] pin, pin_n, tst, tst_n;
 
   int table_vectors, reset_vectors, transitions;
@@ -31,7 +32,8 @@ module celgm_decode_bench;
       .pin(pin), .pin_n(pin_n), .tst(tst), .tst_n(tst_n),
       .rep(rep), .rep_n(rep_n), .dump(dump), .dump_n(dump_n),
       .fwd(fwd), .fwd_n(fwd_n), .rev(rev), .rev_n(rev_n),
-      .\ref (reference), .ref_n(ref_n), .step(step), .step_n(step_n));
+      .\ref (reference), .ref_n(ref_n), .step(step), .step_n(step_n),
+      .active(active), .active_n(active_n));
 
   // REFERENCE MODEL
   // Codes 0 and 10 to 15 are normal operation: every pin on, nothing to TESTI.
@@ -49,6 +51,7 @@ module celgm_decode_bench;
       want.fwd       = !want.rev;
       want.reference = code == 9;  // test reference current to TESTI
       want.step      = !want.reference;
+      want.active    = code >= 7 && code <= 9;  // test block bias, pair tail and step string
     end
     return want;
   endfunction
@@ -56,16 +59,17 @@ module celgm_decode_bench;
   // CHECKING
   function automatic string name(input int position, input bit complement);
     string suffix = complement ? "_n" : "";
-    if (position == 18) return {"run", suffix};
-    if (position >= 12) return $sformatf("pin%s[%0d]", suffix, position - 11);
-    if (position >= 6) return $sformatf("tst%s[%0d]", suffix, position - 5);
+    if (position == 19) return {"run", suffix};
+    if (position >= 13) return $sformatf("pin%s[%0d]", suffix, position - 12);
+    if (position >= 7) return $sformatf("tst%s[%0d]", suffix, position - 6);
     case (position)
-      5: return {"rep", suffix};
-      4: return {"dump", suffix};
-      3: return {"fwd", suffix};
-      2: return {"rev", suffix};
-      1: return {"ref", suffix};
-      default: return {"step", suffix};
+      6: return {"rep", suffix};
+      5: return {"dump", suffix};
+      4: return {"fwd", suffix};
+      3: return {"rev", suffix};
+      2: return {"ref", suffix};
+      1: return {"step", suffix};
+      default: return {"active", suffix};
     endcase
   endfunction
 
@@ -81,8 +85,8 @@ module celgm_decode_bench;
   task automatic check(input string test);
     outputs_t want, value, value_n;
     want    = expected(pd, tsel);
-    value   = {run, pin, tst, rep, dump, fwd, rev, reference, step};
-    value_n = {run_n, pin_n, tst_n, rep_n, dump_n, fwd_n, rev_n, ref_n, step_n};
+    value   = {run, pin, tst, rep, dump, fwd, rev, reference, step, active};
+    value_n = {run_n, pin_n, tst_n, rep_n, dump_n, fwd_n, rev_n, ref_n, step_n, active_n};
     for (int position = $bits(outputs_t) - 1; position >= 0; position--) begin
       compare(test, name(position, 0), value[position], want[position]);
       compare(test, name(position, 1), value_n[position], !want[position]);
