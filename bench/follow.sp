@@ -8,9 +8,10 @@ Vss vss 0 0
 Vrun run vss {vdd}
 Vrun_n run_n vss 0
 
-* LEVEL DIODE OF THE GATE BIAS AT THE CORE CURRENT
-Ilevel vdd lev 20u
-Xlevel lev lev vss vss sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* LEVEL DIODE ON ITS RESISTOR BIAS, AS IN THE TEST BLOCK
+Xbiasr1 vdd biasmid vss rhigh w=0.5u l=20u
+Xbiasr2 biasmid lev vss rhigh w=0.5u l=20u
+Xlevel lev lev vss vss sg13_lv_nmos w=0.75u l=1u as=0.255p ad=0.255p ps=2.18u pd=2.18u
 
 * REPLICA PAIR, DRAIN A AT TESTI THROUGH THE TESTER'S 1 KOHM
 Vgate gate vss 0.9

@@ -6,6 +6,7 @@
 .include ../spice/celgm_bank.spice
 .include ../spice/celgm_test.spice
 .include ../spice/celgm_follow.spice
+.include ../spice/celgm_servo.spice
 .include ../build/spice/celgm_decode.spice
 .include loads.inc
 .param vdd=1.2 vtesti=0.8 client_step=2m
@@ -41,10 +42,15 @@ set wr_vecnames
 
 * The client's gm comes from its +-1 mV gate step in codes 7 and 8. An .op of the whole IP
 * does not converge at every corner, while the transient from the supply ramp does.
-save xdut.xtest.da xdut.xtest.db xdut.s7 xdut.a xdut.b tail_i1 client_ga client_gb r0 vam_tail_i1#branch vam_testi#branch vclient_da#branch vclient_db#branch
-tran 10n 40.2u
+save xdut.xtest.da xdut.xtest.db xdut.s7 xdut.a xdut.b tail_i1 client_ga client_gb r0 vam_testi#branch vclient_da#branch vclient_db#branch vam_tail_i1#branch vam_tail_i2#branch vam_tail_q1#branch vam_tail_q2#branch vam_dac_i#branch vam_dac_q#branch
+tran 10n 42.2u
 let i_testi = i(vam_testi)
 let i_tail_i1 = i(vam_tail_i1)
+let i_tail_i2 = i(vam_tail_i2)
+let i_tail_q1 = i(vam_tail_q1)
+let i_tail_q2 = i(vam_tail_q2)
+let i_dac_i = i(vam_dac_i)
+let i_dac_q = i(vam_dac_q)
 let v_drain_a = v(xdut.xtest.da)
 let v_drain_b = v(xdut.xtest.db)
 let v_tail = v(xdut.s7)
@@ -53,5 +59,5 @@ let v_client_in = v(client_ga) - v(client_gb)
 let i_client_out = i(vclient_da) - i(vclient_db)
 let v_client_tail = v(tail_i1)
 let r_ohm = v(r0) / 20u
-wrdata gmr.txt i_testi i_tail_i1 v_drain_a v_drain_b v_tail v_ab v_client_in i_client_out v_client_tail r_ohm
+wrdata gmr.txt i_testi i_tail_i1 i_tail_i2 i_tail_q1 i_tail_q2 i_dac_i i_dac_q v_drain_a v_drain_b v_tail v_ab v_client_in i_client_out v_client_tail r_ohm
 .endc

@@ -14,6 +14,9 @@ LEAST_CORE_UA = 5.0
 TESTI_BAND = 1e-4  # 1 nA of a 10 uA reading moves gm*R by 0.1%
 TAIL_OUTPUTS = OUTPUTS[:4]
 COMPLIANCE_BAND = 0.01
+SHIFT_WINDOW_S = 100e-9  # about the modulator's slowest loop time constant
+SHIFT_SPAN_S = 2e-6
+SHIFT_BEFORE_S = 1e-6
 
 # BENCH TIMING
 # The PWL sources of the decks under bench/ switch at these times; a deck and its
@@ -25,6 +28,7 @@ RELEASE_S = 50e-6  # top: pd released
 NORMAL = (18e-6, 20e-6)  # gmr, testi, linereg: code 0 (gmr: code 7), supply low for linereg
 CODE_PLUS, CODE_MINUS, CODE_REF = (18e-6, 20e-6), (28e-6, 30e-6), (38e-6, 40e-6)  # gmr: codes 7, 8, 9; client step + and -
 CODE_CHANGES_S = (12e-6, 22e-6, 32e-6)  # gmr: codes 7, 8 and 9 selected
+TEST_SWITCHES_S = (12e-6, 40.1e-6)  # gmr: test block woken (code 7) and idled (code 9 to 0)
 CODE_STEP_S = 5e-6  # testi: code k is read in NORMAL shifted by k steps
 SUPPLY_HIGH = (48e-6, 50e-6)  # linereg: supply at 1.32 V
 SWEEP_S = 20e-6  # compliance: pins leave 0.8 V
@@ -163,6 +167,29 @@ def compliance_voltage(voltage, current, reference, band=COMPLIANCE_BAND):
     return float(voltage[k - 1] + share * (voltage[k] - voltage[k - 1]))
 
 
+def pin_shift_pct(time, currents, switches, window=SHIFT_WINDOW_S, span=SHIFT_SPAN_S, before=SHIFT_BEFORE_S):
+    """Largest move in percent of any current, as the modulator sees it, around each switching time.
+
+    Each current is averaged over consecutive windows of `window` through the `span` after a
+    switching, and every window's mean is compared with the current's mean over `before` ahead
+    of it. The windows are short so that a glitch is not averaged away, and the worst of all
+    windows, currents and switchings is returned.
+    """
+    if not len(currents) or not len(switches):
+        raise BenchError("no current or no switching to judge the pin shift by")
+    windows = round(span / window)
+    worst = 0.0
+    for switch in switches:
+        for current in currents:
+            reference = window_mean(time, current, switch - before, switch)
+            if not reference > 0:
+                raise BenchError(f"output current {reference:g} A before {switch:g} s is not positive")
+            for k in range(windows):
+                start = switch + k * window
+                worst = max(worst, 100 * abs(window_mean(time, current, start, start + window) / reference - 1))
+    return worst
+
+
 def say(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -238,6 +265,14 @@ def gmr_figures(folder):
     tester_tail = min(window_mean(time, tail, *window) for window in windows)
     values["tester_tail_v"] = tester_tail
     values["tail_v"] = min(tester_tail, client_tail)
+
+    # PINS
+    # Codes 7 to 9 take no output off its pin. tail_i1 is judged with the others: the
+    # client's gate step is differential, so the pair's summed current, which is what
+    # i_tail_i1 carries, stays with its sink. The reference is the microsecond before each
+    # switching, because the supply ramp ends 2 us before code 7 is selected.
+    pins = [column(table, f"i_{name}") for name in OUTPUTS]
+    values["pin_shift_pct"] = pin_shift_pct(time, pins, TEST_SWITCHES_S)
     return values
 
 

@@ -1,7 +1,7 @@
 .subckt celgm_test vdd vss vp testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q s1 s2 s3 s4 s5 s6 s7 s8 run run_n
 + pin1 pin2 pin3 pin4 pin5 pin6 pin1_n pin2_n pin3_n pin4_n pin5_n pin6_n
 + tst1 tst2 tst3 tst4 tst5 tst6 tst1_n tst2_n tst3_n tst4_n tst5_n tst6_n
-+ rep rep_n dump dump_n fwd fwd_n rev rev_n ref ref_n step step_n
++ rep rep_n dump dump_n fwd fwd_n rev rev_n ref ref_n step step_n active active_n
 
 * OUTPUT MUX
 Xpin1n s1 pin1 tail_i1 vss sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; 20 uA at 35 mV worst drop, ss -40 C
@@ -49,7 +49,7 @@ Xrepp da rep_n testi vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=5.12p ad=5.12p ps=34.
 * drain A, so while codes 7 and 8 are read both drains sit at TESTI and move together,
 * and the pair splits its tail as the modulator's pairs do with their drains held.
 Xdumpa da dump_n vdd vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 25 mV drop at 10 uA, short to cut in PD
-Xfollow vdd vss da db db lev run run_n celgm_follow
+Xfollow vdd vss da db db lev active active_n celgm_follow
 
 * POLARITY
 Xfwdan ga fwd vgt vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; no DC current, small
@@ -64,14 +64,6 @@ Xgateaoff ga run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68
 Xgateboff gb run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * STEP STRING
-* The step current also drops 0.5 I R_S across R_x, above the pair's gates. I R_S grows
-* with temperature and inversion level where the level diode's V_GS falls, and the two
-* together keep the pair's tail within 0.38 to 0.50 V over the corners.
-Xrx1 top rx1 vss rppd w=2u l=5u   ; R_x, five units of R_S
-Xrx2 rx1 rx2 vss rppd w=2u l=5u
-Xrx3 rx2 rx3 vss rppd w=2u l=5u
-Xrx4 rx3 rx4 vss rppd w=2u l=5u
-Xrx5 rx4 vgt vss rppd w=2u l=5u
 Xrt1 vgt vgb vss rppd w=2u l=5u   ; R_t, two units of R_S in parallel, R / 22
 Xrt2 vgt vgb vss rppd w=2u l=5u
 Xstepn vgb step s8 vss sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; same gate as the mux
@@ -80,24 +72,55 @@ Xrefn s8 ref testi vss sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=1
 Xrefp s8 ref_n testi vdd sg13_lv_pmos w=16u l=0.3u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * GATE BIAS
-* Eight MP1 fingers give about 40 uA, of which the step string takes 20 uA. The rest runs
-* in three replica units at about three times the pair's density and in the level diode.
-Xfeed1 top vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; one MP1 finger, 5 uA
-Xfeed2 top vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xfeed3 top vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xfeed4 top vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xfeed5 top vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xfeed6 top vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xfeed7 top vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xfeed8 top vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xbias1 top top lev vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u   ; replica unit
-Xbias2 top top lev vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xbias3 top top lev vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xlevel lev lev cut vss sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-Xcut cut run vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; short cut for PD, under 10 mV drop
+* Twelve VP fingers give 1.5 I_core into vgt, of which the step string takes I_core.
+* The servo sinks the rest and so sets the gate level that puts the pair's tail at
+* seven twelfths of drain A, 0.33 V under it.
+Xfeed1 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; one VP finger, I_core / 8
+Xfeed2 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed3 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed4 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed5 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed6 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed7 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed8 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed9 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed10 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed11 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed12 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xservo vdd vss lev s7 target vgt active active_n celgm_servo
+
+* FEED WAKE-UP
+Xvpr vp vpf vss rhigh w=0.5u l=100u   ; 330 kOhm, the fingers draw their charge from VP over a microsecond
+Xfeedcut feed wake_n vdd vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; cut while idle, under 5 mV at 36 uA
+Xrampr active_n wake_n vss rhigh w=0.5u l=150u   ; 490 kOhm with 2 pF, the switch turns on over about 1 us
+Xrampc wake_n vss cap_cmim w=36u l=36u   ; 2 pF
+
+* TAIL TARGET
+* About 1.3 MOhm, so the 1.3 kOhm of the tester and the switch take 0.1% of I7 - I8
+* as the divider's current follows drain A between codes 7 and 8.
+Xdivcut divtop active_n da vdd sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; a few kOhm against the divider's 1.3 MOhm
+Xdiv1 divtop div1 vss rhigh w=0.5u l=35u   ; 110 kOhm a unit, the target five units above vss
+Xdiv2 div1 div2 vss rhigh w=0.5u l=35u
+Xdiv3 div2 div3 vss rhigh w=0.5u l=35u
+Xdiv4 div3 div4 vss rhigh w=0.5u l=35u
+Xdiv5 div4 target vss rhigh w=0.5u l=35u
+Xdiv6 target div6 vss rhigh w=0.5u l=35u
+Xdiv7 div6 div7 vss rhigh w=0.5u l=35u
+Xdiv8 div7 div8 vss rhigh w=0.5u l=35u
+Xdiv9 div8 div9 vss rhigh w=0.5u l=35u
+Xdiv10 div9 div10 vss rhigh w=0.5u l=35u
+Xdiv11 div10 div11 vss rhigh w=0.5u l=35u
+Xdiv12 div11 vss vss rhigh w=0.5u l=35u
+
+* AMPLIFIER BIAS
+* A resistor from the supply, not a VP copy, because switching VP fingers on and off
+* moves VP and with it every output.
+Xbiascut biastop active_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; cut while idle, a few mV at 5 uA
+Xbiasr1 biastop biasmid vss rhigh w=0.5u l=20u   ; 130 kOhm in all, about 5 uA at typical
+Xbiasr2 biasmid lev vss rhigh w=0.5u l=20u
+Xlevel lev lev vss vss sg13_lv_nmos w=0.75u l=1u as=0.255p ad=0.255p ps=2.18u pd=2.18u   ; as the follower's tail
 
 * WIRE
-Cw_top top vss 5f
 Cw_vgt vgt vss 5f
 Cw_vgb vgb vss 5f
 Cw_ga ga vss 5f
@@ -105,5 +128,6 @@ Cw_gb gb vss 5f
 Cw_da da vss 5f
 Cw_db db vss 5f
 Cw_lev lev vss 3f
-Cw_cut cut vss 2f
+Cw_target target vss 3f
+Cw_feed feed vss 3f
 .ends celgm_test

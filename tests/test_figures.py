@@ -112,13 +112,13 @@ def test_read_table_missing_and_garbled(tmp_path):
         figures.read_table(tmp_path / "narrow.txt")
 
 
-GMR_NAMES = ["time", "i_testi", "i_tail_i1", "v_drain_a", "v_drain_b", "v_tail", "v_ab", "v_client_in",
-             "i_client_out", "v_client_tail", "r_ohm"]
+GMR_NAMES = (["time", "i_testi"] + [f"i_{name}" for name in figures.OUTPUTS]
+             + ["v_drain_a", "v_drain_b", "v_tail", "v_ab", "v_client_in", "i_client_out", "v_client_tail", "r_ohm"])
 
 
 def write_gmr(path, first=0.80, second=0.75, testi_scale=1.0, client_sign=1.0, tail=20e-6, tau=0.0):
     # client: gm = 160 uS, R = 7500 ohm, step +-1 mV from 12 and 22 us; tester reads 1.188
-    time = np.linspace(0, 40e-6, 4001)
+    time = np.linspace(0, 42.2e-6, 4221)
     testi = testi_scale * np.where(time < 22e-6, 10.54e-6, np.where(time < 32e-6, 9.46e-6, 20e-6))
     if tau:
         # each code 10% high when selected, settling with tau
@@ -126,7 +126,7 @@ def write_gmr(path, first=0.80, second=0.75, testi_scale=1.0, client_sign=1.0, t
         testi = testi * np.where(since >= 0, 1 + 0.1 * np.exp(-np.maximum(since, 0) / tau), 1)
     drain = np.where(time < 22e-6, first, second)
     step = np.where(time < 12e-6, 0.0, np.where(time < 22e-6, 1e-3, -1e-3))
-    columns = [time, testi, time * 0 + tail, drain, drain + 0.02, time * 0 + 0.4, time * 0 + 0.5e-3,
+    columns = [time, testi] + [time * 0 + tail] * len(figures.OUTPUTS) + [drain, drain + 0.02, time * 0 + 0.4, time * 0 + 0.5e-3,
                client_sign * step, 160e-6 * step, time * 0 + 0.45, time * 0 + 7500.0]
     write(path / "gmr.txt", GMR_NAMES, columns)
 
@@ -144,6 +144,7 @@ def test_gmr_bench_from_waveforms(tmp_path, capsys, first, second):
     assert "pair_vds = 0.35\n" in out
     assert "drain_b_mv = 20\n" in out
     assert "tail_v = 0.4\n" in out
+    assert float(out.split("pin_shift_pct = ")[1].split()[0]) < 1e-9
 
 
 def test_gmr_bench_testi_settling(tmp_path, capsys):
@@ -404,3 +405,62 @@ def test_main_dispatches_compliance(tmp_path, capsys, monkeypatch):
     (tmp_path / "compliance.txt").unlink()
     with pytest.raises(SystemExit):
         figures.main(["figures.py", "compliance"])
+
+
+# PIN SHIFT
+
+def pins_with(glitches, time=None):
+    """Six flat 20 uA outputs, each glitch (output, start, stop, relative change) added on top."""
+    time = np.linspace(0, 42.2e-6, 42201) if time is None else time
+    currents = [time * 0 + 20e-6 for _ in figures.OUTPUTS]
+    for output, start, stop, change in glitches:
+        currents[output] = currents[output] * np.where((time >= start) & (time <= stop), 1 + change, 1)
+    return time, currents
+
+
+@pytest.mark.parametrize("wake, sleep", [(0.02, -0.01), (-0.01, 0.02)])
+def test_pin_shift_known_answer_either_switching(wake, sleep):
+    # one window of 100 ns after each switching, on two different outputs
+    time, currents = pins_with([(1, 12.3e-6, 12.4e-6, wake), (4, 40.5e-6, 40.6e-6, sleep)])
+    shift = figures.pin_shift_pct(time, currents, figures.TEST_SWITCHES_S)
+    assert shift == pytest.approx(2.0, rel=0.02)
+
+
+def test_pin_shift_keeps_a_short_glitch_and_its_sign():
+    # 50 ns at -3% inside one window reads 1.5%, not 0.075% as a 2 us mean would
+    time, currents = pins_with([(0, 12.52e-6, 12.57e-6, -0.03)])
+    assert figures.pin_shift_pct(time, currents, figures.TEST_SWITCHES_S) == pytest.approx(1.5, rel=0.03)
+
+
+def test_pin_shift_ignores_moves_outside_its_span():
+    time, currents = pins_with([(2, 10.2e-6, 10.8e-6, 0.05), (3, 14.5e-6, 15e-6, 0.05)])
+    assert figures.pin_shift_pct(time, currents, figures.TEST_SWITCHES_S) < 1e-9
+
+
+def test_pin_shift_steady_step_against_the_microsecond_before():
+    # a lasting 0.2% rise from the switching on reads 0.2%
+    time, currents = pins_with([(5, 40.1e-6, 42.2e-6, 0.002)])
+    assert figures.pin_shift_pct(time, currents, figures.TEST_SWITCHES_S) == pytest.approx(0.2, rel=0.01)
+
+
+def test_pin_shift_dead_empty_or_short_run_fails():
+    time, currents = pins_with([])
+    with pytest.raises(figures.BenchError):
+        figures.pin_shift_pct(time, [currents[0] * 0], figures.TEST_SWITCHES_S)
+    with pytest.raises(figures.BenchError):
+        figures.pin_shift_pct(time, [], figures.TEST_SWITCHES_S)
+    with pytest.raises(figures.BenchError):
+        figures.pin_shift_pct(time, currents, ())
+    short = time[time <= 41e-6]
+    with pytest.raises(figures.BenchError):
+        figures.pin_shift_pct(short, [current[: len(short)] for current in currents], figures.TEST_SWITCHES_S)
+
+
+def test_gmr_bench_without_pin_currents_fails(tmp_path):
+    write_gmr(tmp_path)
+    table = (tmp_path / "gmr.txt").read_text().splitlines()
+    drop = table[0].split().index("i_dac_q")
+    (tmp_path / "gmr.txt").write_text("\n".join(" ".join(word for k, word in enumerate(line.split()) if k != drop)
+                                                for line in table) + "\n")
+    with pytest.raises(figures.BenchError):
+        figures.bench_gmr(tmp_path)

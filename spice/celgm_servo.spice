@@ -1,0 +1,35 @@
+.subckt celgm_servo vdd vss lev sense target out active active_n
+
+* IDLE CUT
+Xmh head active_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; short cut, under 5 mV at 10 uA
+Xmf foot active vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as the follower's foot
+Xmoff gate active_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; shunt off while idle
+
+* TAIL BIAS
+Xmb pb lev foot vss sg13_lv_nmos w=0.75u l=1u as=0.255p ad=0.255p ps=2.18u pd=2.18u   ; as the level diode
+Xmpb pb pb head vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; V_SD 0.15 V left at slow, -40 C
+Xmt tail pb head vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* INPUT PAIR
+* PMOS inputs, because the pair's tail sits near 0.43 V where an NMOS input has no
+* headroom when slow and cold. The bulk sits on the tail to keep V_SG low.
+Xmin1 d1 sense tail tail sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; weak inversion, sense on the diode side
+Xmin2 gate target tail tail sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* MIRROR LOAD
+Xml1 d1 d1 vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; long, for gain and a low offset
+Xml2 gate d1 vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* SHUNT
+Xms out gate vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; near the load's V_GS at 10 uA
+
+* COMPENSATION
+Xcm out nz cap_cmim w=26u l=26u   ; Miller, 1 pF
+Xrz nz gate vss rppd w=0.5u l=19u   ; about 10 kOhm, near 1/gm of the shunt
+
+* WIRE
+Cw_gate gate vss 2f
+Cw_d1 d1 vss 2f
+Cw_tail tail vss 2f
+Cw_pb pb vss 2f
+.ends
