@@ -16,9 +16,12 @@ Fix, as far as it goes:
   2 pF filter, so the charge is drawn over about a microsecond.
 - The servo's amplifier and the follower are biased from a resistor and a level diode, not from VP fingers.
 
-The `gmr` bench then gives `gmr.pin_shift_pct` of 1.9% (typical, 27 and 125 C), a dip of 1.05% as the feed wakes
-and a rise of 1.9% as it sleeps after code 9. Slower filters (1 MOhm on `vpf`, 2 us on the switch) brought it to
-0.3%, but the slow corner at -40 C then woke after 18 us, inside the window in which code 7 is read.
+The `gmr` bench then gives `gmr.pin_shift_pct` of 1.25 to 3.6% over the six corner and temperature points, the
+worst at slow, where the outputs dip by 1.1% as the feed wakes and rise by 3.6% as it sleeps after code 9. Slower
+filters (1 MOhm on `vpf`, 2 us on the switch) brought typical, 125 C to 0.3%, but the slow corner at -40 C then
+woke after 18 us, inside the window in which code 7 is read. A scratch feed of twelve 10/4 um fingers on a PMOS
+diode that copies twice the servo's resistor bias, with no VP finger switched, gave 2.0% at slow, -40 C, all of it
+from s7 and s8.
 
 The 0.1% limit is not met. It needs a change in the bank: s7 and s8 on gate lines of their own, so that their
 collapse does not reach the six outputs, and a feed that does not hang on VP (for example a PMOS copy of the
