@@ -1,6 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-BENCHES = top shares gmr testi mismatch noise rnoise loop follow linereg compliance model logic flow
+BENCHES = top shares gmr testi mismatch noise rnoise loop follow servo linereg compliance model logic flow
 
 .PHONY: all setup gmid scan test signoff check results crossed clean layout magic-drc layout-png plots datasheet-tables FORCE
 
@@ -60,9 +60,10 @@ check: test magic-drc signoff
 # first. A missed row shows in the table; a bench that leaves no table fails the target.
 RESULTS_CORES ?= 8
 RESULTS_DIR ?= build/results
-RESULTS_FIRST = model top gmr testi shares linereg compliance mismatch
+RESULTS_FIRST = flow model mismatch gmr top testi compliance noise
 
-results: all
+results:
+	@$(MAKE) --no-print-directory -j $(RESULTS_CORES) all
 	@rm -rf $(RESULTS_DIR) && mkdir -p $(RESULTS_DIR)
 	@$(MAKE) --no-print-directory -k -j $(RESULTS_CORES) \
 		$(addprefix results-,$(RESULTS_FIRST) $(filter-out $(RESULTS_FIRST),$(BENCHES))); status=$$?; \

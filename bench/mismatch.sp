@@ -6,6 +6,7 @@
 .include ../spice/celgm_bank.spice
 .include ../spice/celgm_test.spice
 .include ../spice/celgm_follow.spice
+.include ../spice/celgm_servo.spice
 .include ../build/spice/celgm_decode.spice
 .include loads.inc
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch

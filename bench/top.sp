@@ -6,6 +6,7 @@
 .include ../spice/celgm_bank.spice
 .include ../spice/celgm_test.spice
 .include ../spice/celgm_follow.spice
+.include ../spice/celgm_servo.spice
 .include ../build/spice/celgm_decode.spice
 .include loads.inc
 .param vdd=1.2 vtesti=0.65 client_step=0
