@@ -36,12 +36,21 @@ Xdut vdd vss pd tsel3 tsel2 tsel1 tsel0 testi tail_i1 tail_i2 tail_q1 tail_q2 da
 
 .include resistor.inc
 
+.nodeset v(xdut.vp)={vdd-0.5} v(xdut.a)=0.45 v(xdut.b)=0.45
 .control
 set wr_singlescale
 set wr_vecnames
 
-* The client's gm comes from its +-1 mV gate step in codes 7 and 8. An .op of the whole IP
-* does not converge at every corner, while the transient from the supply ramp does.
+* The client's small-signal gm in code 0, beside the step's. The whole IP's .op falls to the
+* unpowered state at some corners, so the figures below come from the transient.
+op
+let tail = i(vam_tail_i1)
+ac lin 1 1k 1k
+let gm_ac = real(i(vclient_da) - i(vclient_db))
+let tail = op1.tail
+wrdata gmr_ac.txt gm_ac tail
+
+* The client's gm comes from its +-1 mV gate step in codes 7 and 8.
 save xdut.xtest.da xdut.xtest.db xdut.s7 xdut.a xdut.b tail_i1 client_ga client_gb r0 vam_testi#branch vclient_da#branch vclient_db#branch vam_tail_i1#branch vam_tail_i2#branch vam_tail_q1#branch vam_tail_q2#branch vam_dac_i#branch vam_dac_q#branch
 tran 10n 42.2u
 let i_testi = i(vam_testi)

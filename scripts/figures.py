@@ -282,6 +282,16 @@ def gmr_figures(folder):
     # switching, because the supply ramp ends 2 us before code 7 is selected.
     pins = [column(table, f"i_{name}") for name in OUTPUTS]
     values["pin_shift_pct"] = pin_shift_pct(time, pins, TEST_SWITCHES_S)
+
+    # SMALL-SIGNAL GM
+    # Printed only where the .op found the core running; the row that reads it is held at typical.
+    small_signal = read_table(folder / "gmr_ac.txt")
+    ac_tail = column(small_signal, "tail")[0]
+    values["ac_tail_ua"] = 1e6 * ac_tail
+    if 1e6 * ac_tail > LEAST_CORE_UA:
+        gm_ac = column(small_signal, "gm_ac")[0]
+        values["gm_ac_us"] = 1e6 * gm_ac
+        values["gm_agreement_pct"] = 100 * (gm / gm_ac - 1)
     return values
 
 

@@ -136,6 +136,12 @@ def write_gmr(path, first=0.80, second=0.75, testi_scale=1.0, client_sign=1.0, t
     columns = [time, testi] + [time * 0 + tail] * len(figures.OUTPUTS) + [drain, drain + 0.02, time * 0 + 0.4, time * 0 + 0.5e-3,
                client_sign * step, 160e-6 * step, time * 0 + 0.45, time * 0 + 7500.0]
     write(path / "gmr.txt", GMR_NAMES, columns)
+    write_gmr_ac(path)
+
+
+def write_gmr_ac(path, gm=160e-6, tail=20e-6):
+    # the .ac point of the deck: frequency, the client's gm and the .op's tail current
+    write(path / "gmr_ac.txt", ["frequency", "gm_ac", "tail"], [[1e3], [gm], [tail]])
 
 
 @pytest.mark.parametrize("first, second", [(0.80, 0.75), (0.75, 0.80)])
@@ -470,5 +476,31 @@ def test_gmr_bench_without_pin_currents_fails(tmp_path):
     drop = table[0].split().index("i_dac_q")
     (tmp_path / "gmr.txt").write_text("\n".join(" ".join(word for k, word in enumerate(line.split()) if k != drop)
                                                 for line in table) + "\n")
+    with pytest.raises(figures.BenchError):
+        figures.bench_gmr(tmp_path)
+
+
+@pytest.mark.parametrize("gm_ac, agreement", [(161.6e-6, 100 * (160 / 161.6 - 1)), (158.4e-6, 100 * (160 / 158.4 - 1))])
+def test_gmr_bench_small_signal_agreement(tmp_path, capsys, gm_ac, agreement):
+    write_gmr(tmp_path)
+    write_gmr_ac(tmp_path, gm=gm_ac)
+    figures.bench_gmr(tmp_path)
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(values["gm_ac_us"]) == pytest.approx(1e6 * gm_ac)
+    assert float(values["gm_agreement_pct"]) == pytest.approx(agreement, rel=1e-4)
+
+
+def test_gmr_bench_small_signal_of_a_dead_op_is_not_printed(tmp_path, capsys):
+    write_gmr(tmp_path)
+    write_gmr_ac(tmp_path, tail=-1e-10)
+    figures.bench_gmr(tmp_path)
+    out = capsys.readouterr().out
+    assert "ac_tail_ua = -0.0001\n" in out
+    assert "gm_agreement_pct" not in out
+
+
+def test_gmr_bench_without_small_signal_fails(tmp_path):
+    write_gmr(tmp_path)
+    (tmp_path / "gmr_ac.txt").unlink()
     with pytest.raises(figures.BenchError):
         figures.bench_gmr(tmp_path)
