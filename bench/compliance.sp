@@ -35,7 +35,8 @@ Xdut vdd vss pd tsel3 tsel2 tsel1 tsel0 testi out_tail_i1 out_tail_i2 out_tail_q
 
 * PIN SWEEP
 * The normal loads stay on the pins and the hold sources carry their excess, so the client
-* pair's operating point is where its current equals tail_i1's own on the way down from 0.8 V.
+* pair's operating point is where its current equals tail_i1's own on the way down from 0.8 V,
+* and every other next stage's operating point is found the same way from its own ammeter.
 * The pins' own capacitance (about 150 fF) takes 4 nA on the 20 us sweep; a 40 us sweep moved
 * the compliance by 0.6 mV at typical.
 Vsweep sweep vss pwl(0 0 10u 0.8 20u 0.8 25u 0.6 28u 0.6 {28u+sweep} 0.05)
@@ -58,7 +59,7 @@ Vout_dac_q dac_q out_dac_q 0
 .control
 set wr_singlescale
 set wr_vecnames
-save tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q vcmi vout_tail_i1#branch vout_tail_i2#branch vout_tail_q1#branch vout_tail_q2#branch vout_dac_i#branch vout_dac_q#branch vam_tail_i1#branch
+save tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q vcmi vout_tail_i1#branch vout_tail_i2#branch vout_tail_q1#branch vout_tail_q2#branch vout_dac_i#branch vout_dac_q#branch vam_tail_i1#branch vam_tail_i2#branch vam_tail_q1#branch vam_tail_q2#branch vam_dac_i#branch vam_dac_q#branch
 run
 let v_tail_i1 = v(tail_i1)
 let v_tail_i2 = v(tail_i2)
@@ -73,6 +74,12 @@ let i_tail_q2 = i(vout_tail_q2)
 let i_dac_i = i(vout_dac_i)
 let i_dac_q = i(vout_dac_q)
 let i_client = i(vam_tail_i1)
+let i_load_tail_i1 = i(vam_tail_i1)
+let i_load_tail_i2 = i(vam_tail_i2)
+let i_load_tail_q1 = i(vam_tail_q1)
+let i_load_tail_q2 = i(vam_tail_q2)
+let i_load_dac_i = i(vam_dac_i)
+let i_load_dac_q = i(vam_dac_q)
 let v_cmi = v(vcmi)
-wrdata compliance.txt v_tail_i1 v_tail_i2 v_tail_q1 v_tail_q2 v_dac_i v_dac_q i_tail_i1 i_tail_i2 i_tail_q1 i_tail_q2 i_dac_i i_dac_q i_client v_cmi
+wrdata compliance.txt v_tail_i1 v_tail_i2 v_tail_q1 v_tail_q2 v_dac_i v_dac_q i_tail_i1 i_tail_i2 i_tail_q1 i_tail_q2 i_dac_i i_dac_q i_client v_cmi i_load_tail_i1 i_load_tail_i2 i_load_tail_q1 i_load_tail_q2 i_load_dac_i i_load_dac_q
 .endc

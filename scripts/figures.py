@@ -163,6 +163,12 @@ def compliance_voltage(voltage, current, reference, band=COMPLIANCE_BAND):
     return float(voltage[k - 1] + share * (voltage[k] - voltage[k - 1]))
 
 
+def operating_voltage(voltage, load, output):
+    """Pin voltage on a falling sweep where the next stage's current first reaches the output's, interpolated."""
+    k, share = first_rise(load - output)
+    return float(voltage[k - 1] + share * (voltage[k] - voltage[k - 1]))
+
+
 def say(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -318,9 +324,23 @@ def bench_compliance(folder):
         say(f"{name}_v", compliance[name])
     say("worst_v", max(compliance.values()))
 
+    # MARGIN
+    # Each next stage sets its pin where its own current meets the output's on the way down.
+    falling = time >= SWEEP_S
+    margins = {}
+    for name in OUTPUTS:
+        try:
+            level = operating_voltage(column(table, f"v_{name}")[falling], column(table, f"i_load_{name}")[falling],
+                                      column(table, f"i_{name}")[falling])
+        except BenchError as error:
+            raise BenchError(f"{name}'s next stage against its output: {error}") from None
+        margins[name] = 1e3 * (level - compliance[name])
+        say(f"{name}_next_v", level)
+        say(f"{name}_margin_mv", margins[name])
+    say("margin_mv", min(margins.values()))
+
     # CLIENT
     # The client pair carries tail_i1's own current where the two cross on the sweep.
-    falling = time >= SWEEP_S
     gate_source = (column(table, "v_cmi") - column(table, "v_tail_i1"))[falling]
     try:
         k, share = first_rise((column(table, "i_client") - column(table, "i_tail_i1"))[falling])

@@ -317,22 +317,41 @@ def test_mismatch_bench_dead_or_missing_fails(tmp_path):
 
 
 COMPLIANCE_NAMES = (["time"] + [f"v_{name}" for name in figures.OUTPUTS] + [f"i_{name}" for name in figures.OUTPUTS]
-                    + ["i_client", "v_cmi"])
+                    + ["i_client", "v_cmi"] + [f"i_load_{name}" for name in figures.OUTPUTS])
 COMPLIANCE_KNEES = [0.30, 0.20, 0.25, 0.22, 0.15, 0.10]
+NEXT_LEVELS = [0.55, 0.50, 0.45, 0.40, 0.35, 0.32]
 
 
-def write_compliance(path, knees=COMPLIANCE_KNEES, names=COMPLIANCE_NAMES, current=20e-6, client=1.0):
+def write_compliance(path, knees=COMPLIANCE_KNEES, names=COMPLIANCE_NAMES, current=20e-6, client=1.0,
+                     levels=NEXT_LEVELS):
     # pins 0.8 V to 20 us, 0.6 V from 25 to 28 us, then 0.6 to 0.05 V by 48 us; each output
     # falls linearly below its knee, so it leaves the 1% band at 0.99 x knee; the client,
-    # 20 uA ((0.9 - V) / 0.35)^2, carries 20 uA with its tail at 0.55 V
+    # 20 uA ((0.9 - V) / 0.35)^2, carries 20 uA with its tail at 0.55 V, and each next stage
+    # carries 20 uA with its pin at its level
     time = np.linspace(0, 49e-6, 9801)
     pin = np.interp(time, [0, 10e-6, 20e-6, 25e-6, 28e-6, 48e-6], [0, 0.8, 0.8, 0.6, 0.6, 0.05])
     columns = {"time": time, "v_cmi": np.interp(time, [0, 10e-6], [0, 0.9]),
                "i_client": client * 20e-6 * ((0.9 - pin) / 0.35) ** 2}
-    for name, knee in zip(figures.OUTPUTS, knees):
+    for name, knee, level in zip(figures.OUTPUTS, knees, levels):
         columns[f"v_{name}"] = pin
         columns[f"i_{name}"] = current * np.minimum(1, pin / knee)
+        columns[f"i_load_{name}"] = 20e-6 * (np.maximum(0, level + 0.35 - pin) / 0.35) ** 2
     write(path / "compliance.txt", names, [columns[name] for name in names])
+
+
+def test_operating_voltage_known_answer():
+    voltage = np.linspace(0.8, 0.05, 751)
+    load = 20e-6 * (np.maximum(0, 0.75 - voltage) / 0.35) ** 2
+    assert figures.operating_voltage(voltage, load, voltage * 0 + 20e-6) == pytest.approx(0.40, abs=1e-4)
+    assert figures.operating_voltage(voltage, load, voltage * 0 + 80e-6) == pytest.approx(0.05, abs=1e-4)
+
+
+def test_operating_voltage_without_a_crossing_fails():
+    voltage = np.linspace(0.8, 0.05, 751)
+    with pytest.raises(figures.BenchError):
+        figures.operating_voltage(voltage, voltage * 0 + 10e-6, voltage * 0 + 20e-6)
+    with pytest.raises(figures.BenchError):
+        figures.operating_voltage(voltage, voltage * 0 + 30e-6, voltage * 0 + 20e-6)
 
 
 def test_compliance_voltage_known_answer():
@@ -365,6 +384,30 @@ def test_compliance_bench_from_waveforms(tmp_path, capsys, knees):
     assert values["vcmi_min"] == pytest.approx(0.99 * max(knees[:4]) + 0.35, abs=2e-4)
 
 
+@pytest.mark.parametrize("knees, worst, margin", [(COMPLIANCE_KNEES, "tail_q2", 400 - 217.8),
+                                                  (COMPLIANCE_KNEES[::-1], "dac_q", 320 - 297)])
+def test_compliance_bench_margin_both_orders(tmp_path, capsys, knees, worst, margin):
+    write_compliance(tmp_path, knees)
+    figures.bench_compliance(tmp_path)
+    values = printed(capsys)
+    for name, knee, level in zip(figures.OUTPUTS, knees, NEXT_LEVELS):
+        assert values[f"{name}_next_v"] == pytest.approx(level, abs=1e-4)
+        assert values[f"{name}_margin_mv"] == pytest.approx(1e3 * (level - 0.99 * knee), abs=0.2)
+    assert values["margin_mv"] == pytest.approx(margin, abs=0.2)
+    assert values["margin_mv"] == pytest.approx(values[f"{worst}_margin_mv"])
+
+
+def test_compliance_bench_margin_goes_negative(tmp_path, capsys):
+    # a next stage that sets its pin under the output's compliance gives a negative margin
+    write_compliance(tmp_path, levels=[0.55, 0.50, 0.45, 0.40, 0.12, 0.32])
+    figures.bench_compliance(tmp_path)
+    values = printed(capsys)
+    assert 0.12 < values["dac_i_next_v"] < 0.99 * 0.15
+    assert values["margin_mv"] == pytest.approx(values["dac_i_margin_mv"])
+    assert values["margin_mv"] == pytest.approx(1e3 * (values["dac_i_next_v"] - 0.99 * 0.15), abs=0.2)
+    assert values["margin_mv"] < -5
+
+
 def test_compliance_bench_worst_is_a_dac_output(tmp_path, capsys):
     # the worst of the six may be a DAC output, which does not set vcmi_min
     write_compliance(tmp_path, [0.20, 0.22, 0.21, 0.18, 0.30, 0.25])
@@ -391,7 +434,15 @@ def test_compliance_bench_missing_garbled_or_dead_fails(tmp_path):
         write_compliance(tmp_path, client=client)
         with pytest.raises(figures.BenchError):
             figures.bench_compliance(tmp_path)
-    (tmp_path / "compliance.txt").write_text(" ".join(COMPLIANCE_NAMES) + "\n" + " ".join(["0"] * 14) + " x\n")
+    # a next stage missing, one above the output's current at the sweep's start, one that never reaches it
+    write_compliance(tmp_path, names=[name for name in COMPLIANCE_NAMES if name != "i_load_dac_i"])
+    with pytest.raises(figures.BenchError):
+        figures.bench_compliance(tmp_path)
+    for levels in ([0.55, 0.50, 0.45, 0.40, 0.35, 0.90], [0.55, 0.50, 0.45, 0.40, -0.40, 0.32]):
+        write_compliance(tmp_path, levels=levels)
+        with pytest.raises(figures.BenchError):
+            figures.bench_compliance(tmp_path)
+    (tmp_path / "compliance.txt").write_text(" ".join(COMPLIANCE_NAMES) + "\n" + " ".join(["0"] * 20) + " x\n")
     with pytest.raises(figures.BenchError):
         figures.bench_compliance(tmp_path)
 
