@@ -8,7 +8,7 @@
 .include ../spice/celgm_follow.spice
 .include ../build/spice/celgm_decode.spice
 .include loads.inc
-.param vdd=1.2 vtesti=0.65 client_step=0 sweep=20u
+.param vdd=1.2 vtesti=0.65 client_step=0 sweep=20u top=1.0
 .options method=gear reltol=1e-4
 
 * SUPPLY, 0 TO VDD IN 10 US THROUGH 1 OHM
@@ -35,11 +35,12 @@ Xdut vdd vss pd tsel3 tsel2 tsel1 tsel0 testi out_tail_i1 out_tail_i2 out_tail_q
 
 * PIN SWEEP
 * The normal loads stay on the pins and the hold sources carry their excess, so the client
-* pair's operating point is where its current equals tail_i1's own on the way down from 0.8 V,
+* pair's operating point is where its current equals tail_i1's own on the way down from 1.0 V,
 * and every other next stage's operating point is found the same way from its own ammeter.
 * The pins' own capacitance (about 150 fF) takes 4 nA on the 20 us sweep; a 40 us sweep moved
 * the compliance by 0.6 mV at typical.
-Vsweep sweep vss pwl(0 0 10u 0.8 20u 0.8 25u 0.6 28u 0.6 {28u+sweep} 0.05)
+* The sweep starts at 1.0 V, because the DAC's diode sets its pin near 0.8 V when fast and cold.
+Vsweep sweep vss pwl(0 0 10u {top} 20u {top} 25u 0.6 28u 0.6 {28u+sweep} 0.05)
 Ehold_tail_i1 tail_i1 vss sweep vss 1
 Ehold_tail_i2 tail_i2 vss sweep vss 1
 Ehold_tail_q1 tail_q1 vss sweep vss 1

@@ -27,7 +27,7 @@ CODE_PLUS, CODE_MINUS, CODE_REF = (18e-6, 20e-6), (28e-6, 30e-6), (38e-6, 40e-6)
 CODE_CHANGES_S = (12e-6, 22e-6, 32e-6)  # gmr: codes 7, 8 and 9 selected
 CODE_STEP_S = 5e-6  # testi: code k is read in NORMAL shifted by k steps
 SUPPLY_HIGH = (48e-6, 50e-6)  # linereg: supply at 1.32 V
-SWEEP_S = 20e-6  # compliance: pins leave 0.8 V
+SWEEP_S = 20e-6  # compliance: pins leave 1.0 V
 HELD = (26e-6, 28e-6)  # compliance: pins held at 0.6 V, then swept down
 
 

@@ -44,7 +44,7 @@ Xdc vc run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 
 * SINKS
 * Four 10/4 um units a sink, 160 um2 at gm/ID 15 (typical, 20 uA) and 9 when slow and hot, for
-* a compliance near 0.32 V at 36 uA. Cascodes 40/0.5 um at gm/ID 24.
+* a compliance near 0.32 V at 36 uA. Cascodes 40/0.5 um at gm/ID 26.
 Xc1 s1 vc n1 vss sg13_lv_nmos w=40u l=0.5u ng=4 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 Xn1_1 n1 vnb vss vss sg13_lv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Xn1_2 n1 vnb vss vss sg13_lv_nmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u

@@ -319,17 +319,17 @@ def test_mismatch_bench_dead_or_missing_fails(tmp_path):
 COMPLIANCE_NAMES = (["time"] + [f"v_{name}" for name in figures.OUTPUTS] + [f"i_{name}" for name in figures.OUTPUTS]
                     + ["i_client", "v_cmi"] + [f"i_load_{name}" for name in figures.OUTPUTS])
 COMPLIANCE_KNEES = [0.30, 0.20, 0.25, 0.22, 0.15, 0.10]
-NEXT_LEVELS = [0.55, 0.50, 0.45, 0.40, 0.35, 0.32]
+NEXT_LEVELS = [0.55, 0.50, 0.45, 0.40, 0.85, 0.32]
 
 
 def write_compliance(path, knees=COMPLIANCE_KNEES, names=COMPLIANCE_NAMES, current=20e-6, client=1.0,
                      levels=NEXT_LEVELS):
-    # pins 0.8 V to 20 us, 0.6 V from 25 to 28 us, then 0.6 to 0.05 V by 48 us; each output
+    # pins 1.0 V to 20 us, 0.6 V from 25 to 28 us, then 0.6 to 0.05 V by 48 us; each output
     # falls linearly below its knee, so it leaves the 1% band at 0.99 x knee; the client,
     # 20 uA ((0.9 - V) / 0.35)^2, carries 20 uA with its tail at 0.55 V, and each next stage
     # carries 20 uA with its pin at its level
     time = np.linspace(0, 49e-6, 9801)
-    pin = np.interp(time, [0, 10e-6, 20e-6, 25e-6, 28e-6, 48e-6], [0, 0.8, 0.8, 0.6, 0.6, 0.05])
+    pin = np.interp(time, [0, 10e-6, 20e-6, 25e-6, 28e-6, 48e-6], [0, 1.0, 1.0, 0.6, 0.6, 0.05])
     columns = {"time": time, "v_cmi": np.interp(time, [0, 10e-6], [0, 0.9]),
                "i_client": client * 20e-6 * ((0.9 - pin) / 0.35) ** 2}
     for name, knee, level in zip(figures.OUTPUTS, knees, levels):
@@ -438,7 +438,7 @@ def test_compliance_bench_missing_garbled_or_dead_fails(tmp_path):
     write_compliance(tmp_path, names=[name for name in COMPLIANCE_NAMES if name != "i_load_dac_i"])
     with pytest.raises(figures.BenchError):
         figures.bench_compliance(tmp_path)
-    for levels in ([0.55, 0.50, 0.45, 0.40, 0.35, 0.90], [0.55, 0.50, 0.45, 0.40, -0.40, 0.32]):
+    for levels in ([0.55, 0.50, 0.45, 0.40, 0.35, 1.20], [0.55, 0.50, 0.45, 0.40, -0.40, 0.32]):
         write_compliance(tmp_path, levels=levels)
         with pytest.raises(figures.BenchError):
             figures.bench_compliance(tmp_path)
