@@ -536,7 +536,8 @@ def bank(block):
     block.row(["tap"] * slots, kind="nmos", pitch=pitch, shared=True)
 
     # BIAS, CUTS AND FEED
-    block.row(["tap", "Xsn", "Xcb", "Xnb", "Xrf", "Xdn", "Xdc", "tap"])
+    block.row(["tap", "Xsn", "Xcb", "Xnb", "Xrf1", "Xrf2", "Xrf3", "Xrf4", "Xdn", "Xdc", "tap"],
+              flip=("Xrf2", "Xrf4"))
     block.row(["tap", "Xpf1", "Xpf2", "Xpf3", "Xpf4", "Xpb1", "tap", "Xpb2", "Xpf5", "Xpf6", "Xpf7",
                "Xpf8", "Xhb", "Xsp", "tap"], shared=True)
 

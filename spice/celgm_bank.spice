@@ -32,7 +32,12 @@ Xcb vc vc nb2 vss sg13_lv_nmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.2
 Xnb nb2 nr vss vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; triode, sets V(n1..n8)
 
 * VNB FILTER
-Xrf nr vnb vss rppd w=1u l=10u   ; 2.6 kOhm
+* Four 2.6 kOhm units put the pole near 1 MHz. That removes most of VP's noise from the outputs
+* in the band, for 3.9 pA/rtHz of the resistor's own at the output.
+Xrf1 nr rf1 vss rppd w=1u l=10u   ; 10.4 kOhm in four units
+Xrf2 rf1 rf2 vss rppd w=1u l=10u
+Xrf3 rf2 rf3 vss rppd w=1u l=10u
+Xrf4 rf3 vnb vss rppd w=1u l=10u
 Xcf1 vnb vss cap_cmim w=25u l=25u   ; 3.7 pF in four plates under 30 um
 Xcf2 vnb vss cap_cmim w=25u l=25u
 Xcf3 vnb vss cap_cmim w=25u l=25u
