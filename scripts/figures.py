@@ -31,7 +31,7 @@ CODE_CHANGES_S = (12e-6, 22e-6, 32e-6)  # gmr: codes 7, 8 and 9 selected
 TEST_SWITCHES_S = (12e-6, 40.1e-6)  # gmr: test block woken (code 7) and idled (code 9 to 0)
 CODE_STEP_S = 5e-6  # testi: code k is read in NORMAL shifted by k steps
 SUPPLY_HIGH = (48e-6, 50e-6)  # linereg: supply at 1.32 V
-SWEEP_S = 20e-6  # compliance: pins leave 0.8 V
+SWEEP_S = 20e-6  # compliance: pins leave 1.0 V
 HELD = (26e-6, 28e-6)  # compliance: pins held at 0.6 V, then swept down
 
 
@@ -197,6 +197,12 @@ def pin_shift_pct(time, currents, switches, window=SHIFT_WINDOW_S, span=SHIFT_SP
                 start = switch + k * window
                 worst = max(worst, 100 * abs(window_mean(time, current, start, start + window) / reference - 1))
     return worst
+
+
+def operating_voltage(voltage, load, output):
+    """Pin voltage on a falling sweep where the next stage's current first reaches the output's, interpolated."""
+    k, share = first_rise(load - output)
+    return float(voltage[k - 1] + share * (voltage[k] - voltage[k - 1]))
 
 
 def say(name, value):
@@ -372,9 +378,23 @@ def bench_compliance(folder):
         say(f"{name}_v", compliance[name])
     say("worst_v", max(compliance.values()))
 
+    # MARGIN
+    # Each next stage sets its pin where its own current meets the output's on the way down.
+    falling = time >= SWEEP_S
+    margins = {}
+    for name in OUTPUTS:
+        try:
+            level = operating_voltage(column(table, f"v_{name}")[falling], column(table, f"i_load_{name}")[falling],
+                                      column(table, f"i_{name}")[falling])
+        except BenchError as error:
+            raise BenchError(f"{name}'s next stage against its output: {error}") from None
+        margins[name] = 1e3 * (level - compliance[name])
+        say(f"{name}_next_v", level)
+        say(f"{name}_margin_mv", margins[name])
+    say("margin_mv", min(margins.values()))
+
     # CLIENT
     # The client pair carries tail_i1's own current where the two cross on the sweep.
-    falling = time >= SWEEP_S
     gate_source = (column(table, "v_cmi") - column(table, "v_tail_i1"))[falling]
     try:
         k, share = first_rise((column(table, "i_client") - column(table, "i_tail_i1"))[falling])
