@@ -33,7 +33,7 @@ Xdut vdd vss pd tsel3 tsel2 tsel1 tsel0 testi tail_i1 tail_i2 tail_q1 tail_q2 da
 
 .include resistor.inc
 
-.nodeset v(xdut.vp)={vdd-0.5} v(xdut.a)=0.45 v(xdut.b)=0.45
+.nodeset v(xdut.vp)={vdd-0.5} v(xdut.a)=0.45 v(xdut.b)=0.45 v(xdut.xbank.nr)=0.27 v(xdut.xbank.vnb)=0.27 v(xdut.xbank.vc)=0.42
 .control
 op
 let r_ohm = v(r0) / 20u
