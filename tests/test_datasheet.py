@@ -63,3 +63,19 @@ def test_record_reading(tmp_path):
     (tmp_path / "r.csv").write_text("celsius,gmr\n-40,1.22\n27,abc\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.csv_columns(tmp_path / "r.csv")
+
+
+def test_gmr_budget_known_answer():
+    figures = {"spec.gmr_typical": 1.2, "spec.gmr_lowest": 1.188, "spec.gmr_highest": 1.218, "spec.gmr_mismatch": 0.01}
+    text = datasheet.gmr_budget(figures)
+    # -1% and +1.5% over PVT, 3% of mismatch: 0.99 x 0.97 and 1.015 x 1.03
+    assert "-1.00" in text and "+1.50" in text and "-3.00" in text and "+3.00" in text
+    assert "-3.97" in text and "+4.55" in text
+
+
+def test_gmr_budget_without_mismatch_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.gmr_budget({"spec.gmr_typical": 1.2, "spec.gmr_lowest": 1.188, "spec.gmr_highest": 1.218})
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.gmr_budget({"spec.gmr_typical": 1.2, "spec.gmr_lowest": 1.188, "spec.gmr_highest": 1.218,
+                              "spec.gmr_mismatch": 1.2})
