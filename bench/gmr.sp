@@ -43,7 +43,7 @@ set wr_vecnames
 * The client's gm comes from its +-1 mV gate step in codes 7 and 8. An .op of the whole IP
 * does not converge at every corner, while the transient from the supply ramp does.
 save xdut.xtest.da xdut.xtest.db xdut.s7 xdut.a xdut.b tail_i1 client_ga client_gb r0 vam_testi#branch vclient_da#branch vclient_db#branch vam_tail_i1#branch vam_tail_i2#branch vam_tail_q1#branch vam_tail_q2#branch vam_dac_i#branch vam_dac_q#branch
-tran 10n 42.2u
+tran 10n 42.2u 0 100n
 let i_testi = i(vam_testi)
 let i_tail_i1 = i(vam_tail_i1)
 let i_tail_i2 = i(vam_tail_i2)

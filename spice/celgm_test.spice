@@ -72,28 +72,53 @@ Xrefn s8 ref testi vss sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=1
 Xrefp s8 ref_n testi vdd sg13_lv_pmos w=16u l=0.3u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * GATE BIAS
-* Twelve VP fingers give 1.5 I_core into vgt, of which the step string takes I_core.
-* The servo sinks the rest and so sets the gate level that puts the pair's tail at
+* A single VP finger runs at all times into a local NMOS diode, so that no VP finger is
+* switched as the test block wakes. A switched NMOS copy drives a PMOS diode on its own gate
+* line, and twelve fingers copy it into vgt at 1.5 I_core, of which the step string takes
+* I_core. The servo sinks the rest and so sets the gate level that puts the pair's tail at
 * seven twelfths of drain A, 0.33 V under it.
-Xfeed1 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; one VP finger, I_core / 8
-Xfeed2 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xfeed3 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xfeed4 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xfeed5 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xfeed6 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xfeed7 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xfeed8 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xfeed9 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xfeed10 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xfeed11 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xfeed12 vgt vpf feed vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xservo vdd vss lev s7 target vgt active active_n celgm_servo
+Xcopycut copytop run_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; cut in power-down
+Xcopy nf vp copytop vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; I_core / 8, the only VP finger here, never switched
+Xnd nf nf vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; moderate inversion at 2 to 5 uA
+Xnm1 pg nf nsw vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; three copies, 3 I_core / 8
+Xnm2 pg nf nsw vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xnm3 pg nf nsw vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xnsw nsw active vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; idle cut, a few mV at 14 uA
+Xpgoff pg active vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; idle: gate line to vdd
+Xpg1 pg pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; diode, three fingers at the old feed's density
+Xpg2 pg pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xpg3 pg pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed1 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; twelve fingers, 1.5 I_core
+Xfeed2 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed3 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed4 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed5 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed6 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed7 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed8 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed9 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed10 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed11 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xfeed12 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xservo vdd vss lev s7 target vgt late late_n celgm_servo
 
-* FEED WAKE-UP
-Xvpr vp vpf vss rhigh w=0.5u l=100u   ; 330 kOhm, the fingers draw their charge from VP over a microsecond
-Xfeedcut feed wake_n vdd vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; cut while idle, under 5 mV at 36 uA
-Xrampr active_n wake_n vss rhigh w=0.5u l=150u   ; 490 kOhm with 2 pF, the switch turns on over about 1 us
-Xrampc wake_n vss cap_cmim w=36u l=36u   ; 2 pF
+* SINK HOLD
+* While idle, s7 and s8 sink from vdd through source followers near their working levels, so
+* their cascodes and bottom units stay saturated and take little charge from vc or vnb as the
+* block switches. On waking, the hold lets go and the servo starts only after a delay, when
+* the feed has come up, so the drains of s7 and s8 come down from above to their working levels.
+* Entering idle, the hold engages within nanoseconds.
+Xholdt vdd late_n s7 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; s7 near 0.55 V at 20 uA
+Xholds vdd late_n s8 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* START DELAY
+Xdelayr active delay vss rhigh w=0.5u l=150u   ; 490 kOhm with 1 pF, 0.3 to 0.6 us
+Xdelayc delay vss cap_cmim w=26u l=26u   ; 1 pF
+Xdelayoff delay active_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; clears in a few ns
+Xlaten1 late_n delay vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatep1 late_n delay vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xlaten2 late late_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlatep2 late late_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TAIL TARGET
 * About 1.3 MOhm, so the 1.3 kOhm of the tester and the switch take 0.1% of I7 - I8
@@ -129,5 +154,8 @@ Cw_da da vss 5f
 Cw_db db vss 5f
 Cw_lev lev vss 3f
 Cw_target target vss 3f
-Cw_feed feed vss 3f
+Cw_nf nf vss 3f
+Cw_pg pg vss 5f
+Cw_late late vss 3f
+Cw_late_n late_n vss 3f
 .ends celgm_test
