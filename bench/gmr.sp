@@ -23,13 +23,13 @@ Vcmi vcmi vss dc 0.9 pwl(0 0 10u 0.9)
 * CONTROLS THROUGH 1 KOHM, 5 NS EDGES
 Vpd pd_drive vss 0
 Rpd pd_drive pd 1k
-Vtsel3 tsel3_drive vss pwl(0 0 22u 0 22.005u {vdd} 40.1u {vdd} 40.105u 0)
+Vtsel3 tsel3_drive vss pwl(0 0 28u 0 28.005u {vdd} 46.1u {vdd} 46.105u 0)
 Rtsel3 tsel3_drive tsel3 1k
-Vtsel2 tsel2_drive vss pwl(0 0 12u 0 12.005u {vdd} 22u {vdd} 22.005u 0)
+Vtsel2 tsel2_drive vss pwl(0 0 12u 0 12.005u {vdd} 28u {vdd} 28.005u 0)
 Rtsel2 tsel2_drive tsel2 1k
-Vtsel1 tsel1_drive vss pwl(0 0 12u 0 12.005u {vdd} 22u {vdd} 22.005u 0)
+Vtsel1 tsel1_drive vss pwl(0 0 12u 0 12.005u {vdd} 28u {vdd} 28.005u 0)
 Rtsel1 tsel1_drive tsel1 1k
-Vtsel0 tsel0_drive vss pwl(0 0 12u 0 12.005u {vdd} 22u {vdd} 22.005u 0 32u 0 32.005u {vdd} 40.1u {vdd} 40.105u 0)
+Vtsel0 tsel0_drive vss pwl(0 0 12u 0 12.005u {vdd} 28u {vdd} 28.005u 0 38u 0 38.005u {vdd} 46.1u {vdd} 46.105u 0)
 Rtsel0 tsel0_drive tsel0 1k
 
 Xdut vdd vss pd tsel3 tsel2 tsel1 tsel0 testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q celgm
@@ -43,7 +43,7 @@ set wr_vecnames
 * The client's gm comes from its +-1 mV gate step in codes 7 and 8. An .op of the whole IP
 * does not converge at every corner, while the transient from the supply ramp does.
 save xdut.xtest.da xdut.xtest.db xdut.s7 xdut.a xdut.b tail_i1 client_ga client_gb r0 vam_testi#branch vclient_da#branch vclient_db#branch vam_tail_i1#branch vam_tail_i2#branch vam_tail_q1#branch vam_tail_q2#branch vam_dac_i#branch vam_dac_q#branch
-tran 10n 42.2u 0 100n
+tran 10n 48.2u 0 100n
 let i_testi = i(vam_testi)
 let i_tail_i1 = i(vam_tail_i1)
 let i_tail_i2 = i(vam_tail_i2)

@@ -4,8 +4,8 @@
 * which the tester reads drain A. Its gates take a differential step of client_step, + from
 * 12 us and - from 22 us, and the .ac input of the benches that use it.
 Vclient_cm client_cm vss dc 0.8 pwl(0 0 10u 0.8)
-Vclient_a client_ga vcmi dc 0 ac 0.5 pwl(0 0 12u 0 12.005u {client_step/2} 22u {client_step/2} 22.005u {-client_step/2})
-Vclient_b client_gb vcmi dc 0 ac 0.5 180 pwl(0 0 12u 0 12.005u {-client_step/2} 22u {-client_step/2} 22.005u {client_step/2})
+Vclient_a client_ga vcmi dc 0 ac 0.5 pwl(0 0 12u 0 12.005u {client_step/2} 28u {client_step/2} 28.005u {-client_step/2})
+Vclient_b client_gb vcmi dc 0 ac 0.5 180 pwl(0 0 12u 0 12.005u {-client_step/2} 28u {-client_step/2} 28.005u {client_step/2})
 Vclient_da client_cm client_da 0
 Vclient_db client_cm client_db 0
 Xclient_a1 client_da client_ga la_tail_i1 vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u

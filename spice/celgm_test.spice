@@ -136,6 +136,11 @@ Xdiv9 div8 div9 vss rhigh w=0.5u l=35u
 Xdiv10 div9 div10 vss rhigh w=0.5u l=35u
 Xdiv11 div10 div11 vss rhigh w=0.5u l=35u
 Xdiv12 div11 vss vss rhigh w=0.5u l=35u
+* The target starts from the held tail and reaches seven twelfths of drain A over about a
+* microsecond, so the servo brings s7 and s8 to their working levels slowly on waking.
+Xtargetn target late_n s7 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; follows the tail while idle
+Xtargetp target late s7 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xtargetc target vss cap_cmim w=36u l=36u   ; 2 pF with the divider's 320 kOhm
 
 * AMPLIFIER BIAS
 * A resistor from the supply, not a VP copy, because switching VP fingers on and off

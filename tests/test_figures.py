@@ -123,19 +123,32 @@ GMR_NAMES = (["time", "i_testi"] + [f"i_{name}" for name in figures.OUTPUTS]
              + ["v_drain_a", "v_drain_b", "v_tail", "v_ab", "v_client_in", "i_client_out", "v_client_tail", "r_ohm"])
 
 
+SEVEN, EIGHT, NINE = figures.CODE_CHANGES_S
+WAKE, SLEEP = figures.TEST_SWITCHES_S
+GMR_END = round(SLEEP + 2.1e-6, 9)
+
+
 def write_gmr(path, first=0.80, second=0.75, testi_scale=1.0, client_sign=1.0, tail=20e-6, tau=0.0):
-    # client: gm = 160 uS, R = 7500 ohm, step +-1 mV from 12 and 22 us; tester reads 1.188
-    time = np.linspace(0, 42.2e-6, 4221)
-    testi = testi_scale * np.where(time < 22e-6, 10.54e-6, np.where(time < 32e-6, 9.46e-6, 20e-6))
+    # client: gm = 160 uS, R = 7500 ohm, step +-1 mV in codes 7 and 8; tester reads 1.188
+    time = np.linspace(0, GMR_END, round(GMR_END / 10e-9) + 1)
+    testi = testi_scale * np.where(time < EIGHT, 10.54e-6, np.where(time < NINE, 9.46e-6, 20e-6))
     if tau:
         # each code 10% high when selected, settling with tau
-        since = time - np.select([time >= 32e-6, time >= 22e-6, time >= 12e-6], [32e-6, 22e-6, 12e-6], -1.0)
+        since = time - np.select([time >= NINE, time >= EIGHT, time >= SEVEN], [NINE, EIGHT, SEVEN], -1.0)
         testi = testi * np.where(since >= 0, 1 + 0.1 * np.exp(-np.maximum(since, 0) / tau), 1)
-    drain = np.where(time < 22e-6, first, second)
-    step = np.where(time < 12e-6, 0.0, np.where(time < 22e-6, 1e-3, -1e-3))
+    drain = np.where(time < EIGHT, first, second)
+    step = np.where(time < SEVEN, 0.0, np.where(time < EIGHT, 1e-3, -1e-3))
     columns = [time, testi] + [time * 0 + tail] * len(figures.OUTPUTS) + [drain, drain + 0.02, time * 0 + 0.4, time * 0 + 0.5e-3,
                client_sign * step, 160e-6 * step, time * 0 + 0.45, time * 0 + 7500.0]
     write(path / "gmr.txt", GMR_NAMES, columns)
+
+
+def test_gmr_windows_follow_the_codes():
+    # each read ends before the next code and starts after its own
+    reads = (figures.CODE_PLUS, figures.CODE_MINUS, figures.CODE_REF)
+    for change, after, (start, stop) in zip(figures.CODE_CHANGES_S, (EIGHT, NINE, SLEEP), reads):
+        assert change < start < stop <= after
+    assert WAKE == SEVEN
 
 
 @pytest.mark.parametrize("first, second", [(0.80, 0.75), (0.75, 0.80)])
@@ -419,7 +432,7 @@ def test_main_dispatches_compliance(tmp_path, capsys, monkeypatch):
 
 def pins_with(glitches, time=None):
     """Six flat 20 uA outputs, each glitch (output, start, stop, relative change) added on top."""
-    time = np.linspace(0, 42.2e-6, 42201) if time is None else time
+    time = np.linspace(0, GMR_END, round(GMR_END / 1e-9) + 1) if time is None else time
     currents = [time * 0 + 20e-6 for _ in figures.OUTPUTS]
     for output, start, stop, change in glitches:
         currents[output] = currents[output] * np.where((time >= start) & (time <= stop), 1 + change, 1)
@@ -429,25 +442,25 @@ def pins_with(glitches, time=None):
 @pytest.mark.parametrize("wake, sleep", [(0.02, -0.01), (-0.01, 0.02)])
 def test_pin_shift_known_answer_either_switching(wake, sleep):
     # one window of 100 ns after each switching, on two different outputs
-    time, currents = pins_with([(1, 12.3e-6, 12.4e-6, wake), (4, 40.5e-6, 40.6e-6, sleep)])
+    time, currents = pins_with([(1, WAKE + 0.3e-6, WAKE + 0.4e-6, wake), (4, SLEEP + 0.4e-6, SLEEP + 0.5e-6, sleep)])
     shift = figures.pin_shift_pct(time, currents, figures.TEST_SWITCHES_S)
     assert shift == pytest.approx(2.0, rel=0.02)
 
 
 def test_pin_shift_keeps_a_short_glitch_and_its_sign():
     # 50 ns at -3% inside one window reads 1.5%, not 0.075% as a 2 us mean would
-    time, currents = pins_with([(0, 12.52e-6, 12.57e-6, -0.03)])
+    time, currents = pins_with([(0, WAKE + 0.52e-6, WAKE + 0.57e-6, -0.03)])
     assert figures.pin_shift_pct(time, currents, figures.TEST_SWITCHES_S) == pytest.approx(1.5, rel=0.03)
 
 
 def test_pin_shift_ignores_moves_outside_its_span():
-    time, currents = pins_with([(2, 10.2e-6, 10.8e-6, 0.05), (3, 14.5e-6, 15e-6, 0.05)])
+    time, currents = pins_with([(2, WAKE - 1.8e-6, WAKE - 1.2e-6, 0.05), (3, WAKE + 2.5e-6, WAKE + 3e-6, 0.05)])
     assert figures.pin_shift_pct(time, currents, figures.TEST_SWITCHES_S) < 1e-9
 
 
 def test_pin_shift_steady_step_against_the_microsecond_before():
     # a lasting 0.2% rise from the switching on reads 0.2%
-    time, currents = pins_with([(5, 40.1e-6, 42.2e-6, 0.002)])
+    time, currents = pins_with([(5, SLEEP, GMR_END, 0.002)])
     assert figures.pin_shift_pct(time, currents, figures.TEST_SWITCHES_S) == pytest.approx(0.2, rel=0.01)
 
 
@@ -459,7 +472,7 @@ def test_pin_shift_dead_empty_or_short_run_fails():
         figures.pin_shift_pct(time, [], figures.TEST_SWITCHES_S)
     with pytest.raises(figures.BenchError):
         figures.pin_shift_pct(time, currents, ())
-    short = time[time <= 41e-6]
+    short = time[time <= SLEEP + 0.9e-6]
     with pytest.raises(figures.BenchError):
         figures.pin_shift_pct(short, [current[: len(short)] for current in currents], figures.TEST_SWITCHES_S)
 
