@@ -108,8 +108,9 @@ Xservo vdd vss lev s7 target vgt late late_n celgm_servo
 * block switches. On waking, the hold lets go and the servo starts only after a delay, when
 * the feed has come up, so the drains of s7 and s8 come down from above to their working levels.
 * Entering idle, the hold engages within nanoseconds.
-Xholdt vdd late_n s7 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; s7 near 0.55 V at 20 uA
-Xholds vdd late_n s8 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xholdt holdtop late_n s7 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; s7 near 0.55 V at 20 uA
+Xholds holdtop late_n s8 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xholdcut holdtop run_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; cut in power-down, where the sinks' leakage would pass
 
 * START DELAY
 Xdelayr active delay vss rhigh w=0.5u l=150u   ; 490 kOhm with 1 pF, 0.3 to 0.6 us

@@ -17,19 +17,51 @@ Cause: an idle sink whose drain collapses changes the charge under both of its g
 its inversion charge (16 fC for one bottom unit between 0 and 0.3 V on its drain). A resistor on one gate line
 turns that charge into a long error on s7 and s8 and leaves the other line untouched.
 
-Fix: s7 and s8 never leave saturation. While the test block idles, two NMOS source followers with their gates on
-`late_n` hold s7 and s8 near 0.5 to 0.7 V, close to their working levels, and the sinks draw their 40 uA from
-vdd. On waking, the followers let go and the servo starts only after a delay of 0.3 to 0.6 us (490 kOhm and
-1 pF, then two inverters), by which time the feed has lifted vgt, vgb and s8. The servo then pulls the tail down
-from above. Entering idle, the delay node is cleared by an NMOS on `active_n` and the followers engage within
-nanoseconds. The bank is unchanged.
+## Fix
 
-Two steps on the way did not hold:
+s7 and s8 never leave saturation, and their drains move slowly. The bank is unchanged.
 
-- A PMOS switch from vdd on each sink, released together with `active`, gave 0.36% (slow, -40 C) and 1.2%
-  (typical, 125 C). While the switch held s7 at vdd, the servo saw the tail far above its target, drove the pair's
-  gates to the floor, and s7 collapsed as soon as the switch let go.
-- The same switches with the servo's start delayed gave 0.13% and 0.11%. The drains of s7 and s8 then stepped by
-  0.4 to 0.5 V on entering idle, and the cascodes' overlap moved vc by 9 mV.
+- While the test block idles, two NMOS source followers with their gates on `late_n` hold s7 and s8 at vdd less
+  one V_GS (0.47 V at slow, -40 C to 0.86 V at fast, 125 C), and the sinks draw their 40 uA from vdd.
+- On waking, the feed starts at once. The followers let go and the servo starts only after a delay of 0.3 to
+  0.6 us (490 kOhm and 1 pF, then two inverters), so the servo never sees a tail that it cannot move.
+- While idle, the servo's target is tied to the held tail, and 2 pF on it make it reach seven twelfths of drain A
+  over about a microsecond after the delay. The servo then brings s7 and s8 to their working levels slowly.
+- Entering idle, the delay node is cleared by an NMOS on `active_n` and the followers engage within nanoseconds.
+
+The target's slow start pushes the settling of TESTI in code 7 to 5.9 us, so code 7 now lasts 16 us and is read
+in its last 4 to 2 us.
+
+Steps on the way that did not hold (scratch `gmr`, schematic test block):
+
+| Variant | slow, -40 C | typical, 125 C |
+|---|---|---|
+| PMOS switch from vdd on each sink, released with `active` | 0.36% | 1.2% |
+| the same with the servo started after the delay | 0.13% | 0.11% |
+| followers in place of the switches | 0.082% | 0.062% (typical, -40 C: 0.14%; fast, -40 C: 0.20%) |
+| followers and the slow target (final) | 0.090% | 0.052% |
+
+With the PMOS switches, the servo saw the tail far above its target while the switch held s7 at vdd, drove the
+pair's gates to the floor, and s7 collapsed as soon as the switch let go. With the followers alone, the servo
+pulled the tail from its held level to the target within 150 ns at fast, -40 C, and the cascodes' overlap moved vc
+by 12 mV.
+
+## Results
+
+`gmr` bench, schematic test block, servo and follower, extracted core, OTA, start-up and bank:
+
+| Corner | Temperature | pin_shift_pct | testi_settle_us | tester_error_pct | pair_vds (V) | tail_v (V) |
+|---|---|---|---|---|---|---|
+| typ | 27 C | 0.045 | 4.24 | -0.32 | 0.331 | 0.454 |
+| typ | -40 C | 0.094 | 5.07 | -0.13 | 0.332 | 0.458 |
+| typ | 125 C | 0.052 | 3.05 | -0.49 | 0.330 | 0.449 |
+| slow | -40 C | 0.090 | 2.78 | -0.10 | 0.332 | 0.449 |
+| slow | 125 C | 0.069 | 1.77 | -0.27 | 0.330 | 0.442 |
+| fast | -40 C | 0.083 | 5.86 | -0.08 | 0.332 | 0.460 |
+| fast | 125 C | 0.044 | 3.66 | -0.27 | 0.331 | 0.453 |
+
+The worst remaining move comes on waking at typical and fast, -40 C (0.094% and 0.083%), where the feed lifts
+vgt and s8 from the held level to near vdd during the delay, and on leaving code 9 at slow (0.090% at -40 C,
+0.069% at 125 C), where s8 steps from TESTI to vgb and then down to the held level.
 
 The hold costs 40 uA outside codes 7 to 9, which the idle scheme had saved.
