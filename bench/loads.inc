@@ -2,7 +2,7 @@
 * Tail outputs: a pair of replica devices (five units a side), gates at vcmi, 200 fF of wire.
 * The pair on tail_i1 is the client transconductor, its drains held at 0.8 V, the level at
 * which the tester reads drain A. Its gates take a differential step of client_step, + from
-* 12 us and - from 22 us, and the .ac input of the benches that use it.
+* 12 us and - from 28 us, and the .ac input of the benches that use it.
 Vclient_cm client_cm vss dc 0.8 pwl(0 0 10u 0.8)
 Vclient_a client_ga vcmi dc 0 ac 0.5 pwl(0 0 12u 0 12.005u {client_step/2} 28u {client_step/2} 28.005u {-client_step/2})
 Vclient_b client_gb vcmi dc 0 ac 0.5 180 pwl(0 0 12u 0 12.005u {-client_step/2} 28u {-client_step/2} 28.005u {client_step/2})

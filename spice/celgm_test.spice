@@ -108,7 +108,7 @@ Xservo vdd vss lev s7 target vgt late late_n celgm_servo
 * block switches. On waking, the hold lets go and the servo starts only after a delay, when
 * the feed has come up, so the drains of s7 and s8 come down from above to their working levels.
 * Entering idle, the hold engages within nanoseconds.
-Xholdt holdtop late_n s7 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; s7 near 0.55 V at 20 uA
+Xholdt holdtop late_n s7 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; vdd less one V_GS at 20 uA, 0.47 to 0.86 V
 Xholds holdtop late_n s8 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xholdcut holdtop run_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; cut in power-down, where the sinks' leakage would pass
 
@@ -116,7 +116,7 @@ Xholdcut holdtop run_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.
 Xdelayr active delay vss rhigh w=0.5u l=150u   ; 490 kOhm with 1 pF, 0.3 to 0.6 us
 Xdelayc delay vss cap_cmim w=26u l=26u   ; 1 pF
 Xdelayoff delay active_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; clears in a few ns
-Xlaten1 late_n delay vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlaten1 late_n delay vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum inverters, they drive a few gates
 Xlatep1 late_n delay vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xlaten2 late late_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xlatep2 late late_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -39,7 +39,7 @@ Steps on the way that did not hold (scratch `gmr`, schematic test block):
 | PMOS switch from vdd on each sink, released with `active` | 0.36% | 1.2% |
 | the same with the servo started after the delay | 0.13% | 0.11% |
 | followers in place of the switches | 0.082% | 0.062% (typical, -40 C: 0.14%; fast, -40 C: 0.20%) |
-| followers and the slow target (final) | 0.090% | 0.052% |
+| followers and the slow target (final) | 0.091% | 0.053% |
 
 With the PMOS switches, the servo saw the tail far above its target while the switch held s7 at vdd, drove the
 pair's gates to the floor, and s7 collapsed as soon as the switch let go. With the followers alone, the servo
@@ -52,16 +52,16 @@ by 12 mV.
 
 | Corner | Temperature | pin_shift_pct | testi_settle_us | tester_error_pct | pair_vds (V) | tail_v (V) |
 |---|---|---|---|---|---|---|
-| typ | 27 C | 0.045 | 4.24 | -0.32 | 0.331 | 0.454 |
+| typ | 27 C | 0.046 | 4.24 | -0.32 | 0.331 | 0.454 |
 | typ | -40 C | 0.094 | 5.07 | -0.13 | 0.332 | 0.458 |
-| typ | 125 C | 0.052 | 3.05 | -0.49 | 0.330 | 0.449 |
-| slow | -40 C | 0.090 | 2.78 | -0.10 | 0.332 | 0.449 |
-| slow | 125 C | 0.069 | 1.77 | -0.27 | 0.330 | 0.442 |
+| typ | 125 C | 0.053 | 3.05 | -0.49 | 0.330 | 0.449 |
+| slow | -40 C | 0.091 | 2.77 | -0.10 | 0.332 | 0.449 |
+| slow | 125 C | 0.071 | 1.76 | -0.27 | 0.330 | 0.442 |
 | fast | -40 C | 0.083 | 5.86 | -0.08 | 0.332 | 0.460 |
 | fast | 125 C | 0.044 | 3.66 | -0.27 | 0.331 | 0.453 |
 
 The worst remaining move comes on waking at typical and fast, -40 C (0.094% and 0.083%), where the feed lifts
-vgt and s8 from the held level to near vdd during the delay, and on leaving code 9 at slow (0.090% at -40 C,
-0.069% at 125 C), where s8 steps from TESTI to vgb and then down to the held level.
+vgt and s8 from the held level to near vdd during the delay, and on leaving code 9 at slow (0.091% at -40 C,
+0.071% at 125 C), where s8 steps from TESTI to vgb and then down to the held level.
 
 The hold costs 40 uA outside codes 7 to 9, which the idle scheme had saved.
