@@ -64,4 +64,7 @@ The worst remaining move comes on waking at typical and fast, -40 C (0.094% and 
 vgt and s8 from the held level to near vdd during the delay, and on leaving code 9 at slow (0.091% at -40 C,
 0.071% at 125 C), where s8 steps from TESTI to vgb and then down to the held level.
 
-The hold costs 40 uA outside codes 7 to 9, which the idle scheme had saved.
+The hold costs 40 uA outside codes 7 to 9, which the idle scheme had saved: the `top` bench gives 233.5 uA at
+typical (190 uA before) and 1.00 uA in power-down at fast, 125 C. In codes 1 to 6 the held s8 now sits above
+TESTI, so the leakage of the open `ref` switch flows out of TESTI instead of into it. The `testi` bench at fast,
+125 C with TESTI at 0.5 V moved from 0.57% to 0.86% (limit 2%).
