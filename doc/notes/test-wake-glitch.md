@@ -26,3 +26,6 @@ from s7 and s8.
 The 0.1% limit is not met. It needs a change in the bank: s7 and s8 on gate lines of their own, so that their
 collapse does not reach the six outputs, and a feed that does not hang on VP (for example a PMOS copy of the
 servo's resistor bias, about ten times its current, which costs up to 50 uA in codes 7 to 9 only).
+
+The feed was later taken off VP altogether and s7 and s8 are held while idle; `test-sink-hold.md` has the fix that
+meets the limit.
