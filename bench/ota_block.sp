@@ -9,9 +9,10 @@ Vss vss 0 0
 Vrun run vss {vdd}
 Vrun_n run_n vss 0
 
-* COMMON MODE FROM AN M1-LIKE DIODE, TWO UNITS AT 20 UA
-Xm1_1 a a vss vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-Xm1_2 a a vss vss sg13_lv_nmos w=1.5u l=1u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* COMMON MODE FROM AN M1-LIKE DIODE, THREE LAYERS OF SIX UNITS AT 20 UA
+Xm1_1 a a x vss sg13_lv_nmos w=1.5u l=1u m=6 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xm1_2 x a y vss sg13_lv_nmos w=1.5u l=1u m=6 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+Xm1_3 y a vss vss sg13_lv_nmos w=1.5u l=1u m=6 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 Iref vdd a 20u
 
 * DIFFERENTIAL INPUT ABOUT V(A)

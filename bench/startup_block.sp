@@ -9,11 +9,15 @@ Vss vss 0 0
 Vrun run vss {vdd}
 Vrun_n run_n vss 0
 
-* RUNNING CORE: VP FROM MP1 AS A DIODE, FOUR FINGERS AS IN CELGM_CORE
-Xmp1_1 vp vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xmp1_2 vp vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xmp1_3 vp vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xmp1_4 vp vp vdd vdd sg13_lv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* RUNNING CORE: VP FROM MP1 AS A DIODE, EIGHT FINGERS AS IN CELGM_CORE
+Xmp1_1 vp vp vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmp1_2 vp vp vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmp1_3 vp vp vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmp1_4 vp vp vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmp1_5 vp vp vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmp1_6 vp vp vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmp1_7 vp vp vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xmp1_8 vp vp vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Icore vp vss 20u
 Va_running a_running vss 0.3
 Xrunning vdd vss vp a_running run run_n celgm_startup

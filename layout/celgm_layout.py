@@ -495,9 +495,11 @@ def startup(block):
 
 
 def ota(block):
-    block.row(["tap", "Xmf", "Xmt", "tap"])
-    block.row(["tap", "dummy", "Xmin1_1", "Xmin2_1", "Xmin2_2", "Xmin1_2", "dummy", "tap"])   # common centroid
-    block.row(["tap", "Xml1", "Xml2", "tap"])
+    block.row(["tap", "Xmf", "Xmt_1", "Xmt_2", "Xmt_3", "tap"])
+    # Input pair common-centroid over two rows, a tap in the middle of each for LU.b
+    block.row(["tap", "dummy", "Xmin1_1", "Xmin2_1", "tap", "Xmin2_2", "Xmin1_2", "dummy", "tap"])
+    block.row(["tap", "dummy", "Xmin2_3", "Xmin1_3", "tap", "Xmin1_4", "Xmin2_4", "dummy", "tap"], gates="up")
+    block.row(["tap", "Xml1", "Xml2", "tap"], gates="down")
     block.row(["tap", "Xmh", "tap"])
 
 
@@ -520,16 +522,32 @@ def bank(block):
 
 def core(block):
     resistors = [f"Xrs{index}" for index in range(1, 11)]
-    units = [f"Xm2_{index}" for index in range(1, 17)]
-    block.row(["Xrz"], lying=True)
-    block.row(["Xcc1", "Xcc2", "Xcc3", "Xcc4"], gates="up", shared=True)
+    nulling = [f"Xrz{index}" for index in range(1, 13)]
     # Every other unit turned over, so each net between two units has one track
+    block.row(nulling, flip=nulling[1::2])
+    block.row(["Xcc1", "Xcc2", "Xcc3", "Xcc4"], gates="up", shared=True)
+    block.row(["Xca1", "Xca2", "Xca3"])
+    block.row(["Xca4", "Xca5", "Xca6"])
     block.row(["tap", *resistors, "tap", "Xmf", "Xma", "tap"], flip=resistors[0::2])
-    # M1 at the centre of both rows of M2, MP1 and MP2 as ABBAABBA
-    block.row(["tap", "dummy", *units[0:4], "Xm1_1", *units[4:8], "dummy", "tap"])
-    block.row(["tap", "dummy", *units[8:12], "Xm1_2", *units[12:16], "dummy", "tap"], gates="up", shared=True)
-    block.row(["tap", "dummy", "Xmp1_1", "Xmp2_1", "Xmp2_2", "Xmp1_2", "Xmp1_3", "Xmp2_3", "Xmp2_4", "Xmp1_4",
-               "dummy", "tap", "Xmvp", "tap"])
+
+    # M1's two units at the centre of six rows of three units, mirrored in pairs
+    def unit(name):
+        return [f"{name}_{index}" for index in range(1, 10)]
+
+    grid = [[f"Xm2_{3 * row + column + 1}" for column in range(3)] for row in range(6)]
+    grid[2][1], grid[3][1] = "Xm1_1", "Xm1_2"
+    m2 = iter(f"Xm2_{index}" for index in range(1, 17))
+    grid = [[name if name.startswith("Xm1") else next(m2) for name in row] for row in grid]
+    for index, names in enumerate(grid):
+        block.row(["tap", "dummy", *unit(names[0]), "tap", *unit(names[1]), "tap", *unit(names[2]), "dummy", "tap"],
+                  gates="up" if index % 2 else "down", shared=index % 2 == 1)
+
+    # MP1 and MP2 common-centroid over two rows, a tap in the middle of each for LU.b
+    first, second = [f"Xmp1_{index}" for index in range(1, 9)], [f"Xmp2_{index}" for index in range(1, 9)]
+    block.row(["tap", "dummy", first[0], second[0], second[1], first[1], "tap",
+               first[2], second[2], second[3], first[3], "dummy", "tap"], gates="down")
+    block.row(["tap", "dummy", second[4], first[4], first[5], second[5], "tap",
+               second[6], first[6], first[7], second[7], "dummy", "tap", "Xmvp", "tap"])
 
 
 BLOCKS = {"startup": startup, "ota": ota, "bank": bank, "core": core}

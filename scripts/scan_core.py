@@ -53,11 +53,27 @@ class ScanError(Exception):
 
 # NETLISTS
 
+def m1_unit(text):
+    """Geometry of the devices of M1's units in the core subcircuit, which M2's units copy."""
+    for line in text.splitlines():
+        if line.startswith("Xm1_1_1 "):
+            return " ".join(line.split(";")[0].split()[6:])
+    raise ScanError("no Xm1_1_1 in the core subcircuit")
+
+
+def unit_lines(name, number, drain, gate, source, geometry):
+    """One unit: three layers in series, each of three devices in parallel."""
+    nodes = [drain, f"{name}_{number}x", f"{name}_{number}y", source]
+    return [f"X{name}_{number}_{3 * layer + column + 1} {nodes[layer]} {gate} {nodes[layer + 1]} vss "
+            f"sg13_lv_nmos {geometry}" for layer in range(3) for column in range(3)]
+
+
 def core_variant(text, k, rs_units):
-    """The core subcircuit with 2k M2 units and rs_units rppd units in R_S."""
+    """The core subcircuit with 2k M2 units like M1's and rs_units rppd units in R_S."""
+    geometry = m1_unit(text)
     kept = [line for line in text.splitlines()
-            if not re.match(r"X(m2_|rs)\d+ ", line) and not re.match(r"Cw_r\d+ ", line)]
-    m2 = [f"Xm2_{i} b a s vss sg13_lv_nmos {UNIT}" for i in range(1, 2 * k + 1)]
+            if not re.match(r"X(m2_\d+_|rs)\d+ ", line) and not re.match(r"Cw_r\d+ ", line)]
+    m2 = [line for number in range(1, 2 * k + 1) for line in unit_lines("m2", number, "b", "a", "s", geometry)]
     nodes = ["s"] + [f"r{i}" for i in range(1, rs_units)] + ["foot"]
     rs = [f"Xrs{i} {nodes[i - 1]} {nodes[i]} vss {RPPD_UNIT}" for i in range(1, rs_units + 1)]
     end = kept.index(".ends")
@@ -109,7 +125,8 @@ Ir 0 r0 20u
 
 .control
 op
-let core = 2e6 * @n.xcore.xm1_1.nsg13_lv_nmos[ids]
+let core = 2e6 * (@n.xcore.xm1_1_1.nsg13_lv_nmos[ids] + @n.xcore.xm1_1_2.nsg13_lv_nmos[ids]
++ + @n.xcore.xm1_1_3.nsg13_lv_nmos[ids])
 echo core_ua = $&core
 let inject = 1e6 * @n.xstartup.xmi.nsg13_lv_pmos[ids]
 echo inject_ua = $&inject

@@ -40,7 +40,23 @@ def test_spread_in_either_order():
 def test_core_variant_counts_units():
     text = (Path(__file__).resolve().parents[1] / "spice/celgm_core.spice").read_text()
     variant = scan_core.core_variant(text, 6, 9)
-    assert sum(line.startswith("Xm2_") for line in variant.splitlines()) == 12
+    m2 = [line.split() for line in variant.splitlines() if line.startswith("Xm2_")]
+    assert len(m2) == 12 * 9
+    assert {fields[6] for fields in m2} == {"w=1.5u"}
+    assert sum(fields[1] == "b" for fields in m2) == 12 * 3
+    assert sum(fields[3] == "s" for fields in m2) == 12 * 3
     resistors = [line for line in variant.splitlines() if line.startswith("Xrs")]
     assert len(resistors) == 9
     assert resistors[0].split()[1] == "s" and resistors[-1].split()[2] == "foot"
+
+
+def test_unit_is_three_layers_of_three():
+    lines = [line.split() for line in scan_core.unit_lines("m2", 4, "b", "a", "s", "w=1.5u l=1u")]
+    assert [fields[1] for fields in lines] == ["b"] * 3 + ["m2_4x"] * 3 + ["m2_4y"] * 3
+    assert [fields[3] for fields in lines] == ["m2_4x"] * 3 + ["m2_4y"] * 3 + ["s"] * 3
+    assert len({fields[0] for fields in lines}) == 9
+
+
+def test_m1_unit_missing_fails():
+    with pytest.raises(scan_core.ScanError):
+        scan_core.m1_unit(".subckt celgm_core vdd vss vp a b run run_n\n.ends\n")
