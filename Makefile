@@ -43,7 +43,7 @@ gmid:
 
 # K, replica size and R_S of the core over corners and crossings, the table of doc/core_sizing.rst (not in CI)
 scan:
-	$(PYTHON) scripts/scan_core.py --out build/scan --k 6 8 --rs 9 10 11 --replica 4 5 6
+	$(PYTHON) scripts/scan_core.py --out build/scan --k 8 --rs 9 10 11 --replica 4 5 6
 
 test: all
 	$(PYTHON) -m pytest -q tests

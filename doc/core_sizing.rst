@@ -60,9 +60,11 @@ the replica device on one bank output (gates at 0.9 V, drains held at 0.8 V, ``.
 R_S units at 20 µA, at 19 cases: typical, slow and fast at 27 °C and both temperature ends where they differ,
 ff at 1.08 V and ss at 1.32 V when hot, sf and fs at 1.08 V when hot and cold, and each transistor corner
 against the opposite resistor corner. The table gives gm·R_S at typical and the lowest and highest
-deviation from it over the 19 cases. M1 is two 1.5/1 µm units, M2 is 2K units, and a replica device of
-m units at 10 µA runs at ρ = 2/m of M1's inversion coefficient (s = 1/2). Run of the final circuit on the
-schematic, scratch folder ``build/scan``.
+deviation from it over the 19 cases. M1 is two units and M2 is 2K units, each unit nine 1.5/1 µm replica
+devices (three layers in series of three in parallel), and a replica device of m units at 10 µA runs at
+ρ = 2/m of M1's inversion coefficient (s = 1/2). The scan copies M1's unit into every M2 unit. Run of the
+final core and OTA on the schematic, with the bank's copies of VP at the 10/4 µm finger (two fingers for each
+10/2 µm finger of the landed bank), scratch folder ``build/scan``.
 
 .. list-table::
    :header-rows: 1
@@ -74,72 +76,95 @@ schematic, scratch folder ``build/scan``.
      - Lowest (%)
      - Highest (%)
      - Largest |V(A) − V(B)| (mV)
-   * - 6
+   * - 8
      - 9
      - 4
-     - 0.9351
-     - −0.45
-     - +1.07
-     - 1.6
-   * - 6
-     - 9
-     - 6
-     - 1.0672
-     - −1.35
-     - +2.76
-     - 1.6
+     - 1.0332
+     - −0.38
+     - +0.91
+     - 3.4
    * - 8
      - 9
      - 5
-     - 1.1258
+     - 1.1151
      - −0.66
-     - +1.39
-     - 4.2
+     - +1.69
+     - 3.4
+   * - 8
+     - 9
+     - 6
+     - 1.1840
+     - −0.89
+     - +2.34
+     - 3.4
    * - 8
      - 10
      - 4
-     - 1.0388
-     - −0.50
-     - +0.78
-     - 1.6
+     - 1.0294
+     - −0.31
+     - +0.86
+     - 1.1
    * - 8
      - 10
      - 5
-     - 1.1187
-     - −0.61
-     - +1.53
-     - 1.6
+     - 1.1083
+     - −0.52
+     - +1.63
+     - 1.1
    * - 8
      - 10
      - 6
-     - 1.1856
-     - −1.05
-     - +2.29
-     - 1.6
+     - 1.1744
+     - −0.75
+     - +2.31
+     - 1.1
+   * - 8
+     - 11
+     - 4
+     - 1.0260
+     - −0.30
+     - +0.81
+     - 0.7
    * - 8
      - 11
      - 5
-     - 1.1123
-     - −0.57
-     - +1.56
-     - 1.2
+     - 1.1023
+     - −0.51
+     - +1.57
+     - 0.7
+   * - 8
+     - 11
+     - 6
+     - 1.1658
+     - −0.70
+     - +2.26
+     - 0.7
 
-The other rows of the scan (K = 6 with 10 and 11 units, K = 8 with 9 and 11 units for four and six replica
-units) follow the same pattern. Fewer replica units flatten the product and lower it; K = 6 lowers it further.
-With the replica at M1's density (one unit, ρ = 1), the first cut's scan gave −10.4% at slow, 125 °C with
-the OTA out of regulation and −7.9% at ss, 1.32 V, 125 °C with it regulating.
+Fewer replica units flatten the product and lower it. The row of the design (ten R_S units, five replica units)
+spans −0.52% (typical with high R, and ss with high R when cold) to +1.63% (ff with low R when hot), against
+−0.61 to +1.53% for the landed core with two 1.5/1 µm units. Its highest case lies 0.13% past the ±1.5% aim;
+ss at 1.32 V when hot reads +1.56%, and every other case is within +1.33%. A scaled 4.5/3 µm unit of the same
+area and W/L gave −2.40 to +3.33%, and three 4.5/1 µm devices in series −1.06 to +2.10%
+(``doc/notes/core-scaled-unit.md``). With the replica at M1's density (one unit, ρ = 1), the first cut's scan
+gave −10.4% at slow, 125 °C with the OTA out of regulation and −7.9% at ss, 1.32 V, 125 °C with it regulating.
 
 Choice
 ------
 
-- K = 8, M1 two units, M2 sixteen units, each its own instance.
+- K = 8, M1 two units, M2 sixteen units. A unit is nine 1.5/1 µm devices, three layers in series of three in
+  parallel, so it has nine times the replica unit's area at its W/L. Every device is its own instance.
 - R_S: ten rppd units of 2 µm by 5 µm in series, 6.81 kΩ at typical, which sets 20.0 µA.
-- Replica device: five units in parallel at 10 µA, ρ = 1/5, inside the −0.6 to +1.5% row of the scan.
+- Replica device: five units in parallel at 10 µA, ρ = 1/5, the −0.5 to +1.6% row of the scan.
 - R: eleven units of the same rppd, so gm·R = 1.1 gm·R_S lands at 1.23 at typical. R_t = R/22 is two units in
   parallel, and ΔV = I_t·R_t is 6.9 mV at typical, a ninth of the replica's effective overdrive.
-- MP1 and MP2: four 10/2 µm fingers each, so that they carry 36 µA at V_SG = 0.57 V when slow and hot and
-  VP stays 0.25 V above the OTA's floor. A single 40 µm finger carries less than a 20 µm one in the kit's
-  model, so wide devices are always fingers of at most 10 µm.
+- MP1 and MP2: eight 10/4 µm fingers each, the team's PMOS finger for every copy of VP. They have the W/L of
+  the landed four 10/2 µm fingers, so VP sits where it did (0.515 V when slow and hot in the scan), at four
+  times the area. A single 40 µm finger carries less than a 20 µm one in the kit's model, so wide devices are
+  always fingers of at most 10 µm.
+- OTA: the input pair is four 10/8 µm fingers a side, four times the landed pair's area at its W/L, drawn
+  common-centroid over two rows. Its tail is three 1.8/1 µm devices in series, 0.2 of M1 in M1's layers, 4 µA.
+- Loop: 3.9 pF from VP to B (four 25 µm plates) in series with 78 kΩ (twelve 1/25 µm rppd units), and 5.8 pF
+  from A to vss (six 25 µm plates), see Noise below.
 
 Prediction against the bench
 ----------------------------
@@ -179,28 +204,80 @@ not the expression, chose ρ.
 Mismatch of gm·R
 ----------------
 
-The ``mismatch`` bench (30 samples at typical) gives σ(gm·R)/gm·R = 1.7% in the CI run (extracted core, OTA,
-start-up and bank) and 1.9% on the schematic, against an aim of 1%, printed as a stretch row. The core current follows any offset δV in the loop through
-I·R_S = V_GS1 − V_GS2 + δV, with a sensitivity of about 1/(0.5·I·R_S), 1.5% per millivolt at typical, and
-gm·R follows the current through the replica's gm at about half that rate. The offset budget by area
-(σ(V_T) = 3.9 mV·µm/√(W·L)) adds up to about 2.6 mV, or 2% of gm·R:
+The core current follows any offset δV in the loop through I·R_S = V_GS1 − V_GS2 + δV, with a sensitivity of
+about 1/(0.5·I·R_S), 1.5% per millivolt at typical, and gm·R follows the current through the replica's gm at
+about half that rate. The model's first-order shares at typical scale with one over the square root of each
+device's area:
 
-- M1, two 1.5/1 µm units: 2.3 mV, the largest term by far.
-- M2, sixteen units: 0.8 mV.
-- OTA input pair, 20/4 µm a side: 0.6 mV; its load, 10/4 µm, about 0.4 mV referred to the input.
-- MP1 against MP2, 40/2 µm each: about 0.4 mV referred to M1.
+.. list-table::
+   :header-rows: 1
 
-The client pair's own mismatch moves its gm only at second order. Reaching 1% needs M1's area four times
-larger (eight units with K = 8, 64 M2 units), which doubles the core's transistor area and moves the replica
-unit; we keep two units and state 1.9% as an error before trim.
+   * - Source
+     - Landed sizes
+     - Share (%)
+     - Sizes here
+     - Share (%)
+   * - M1
+     - two 1.5/1 µm units
+     - 1.62
+     - two nine-device units
+     - 0.54
+   * - M2
+     - sixteen units
+     - 0.56
+     - sixteen nine-device units
+     - 0.19
+   * - MP1 against MP2
+     - four 10/2 µm fingers
+     - 0.47
+     - eight 10/4 µm fingers
+     - 0.24
+   * - OTA input pair
+     - two 10/4 µm a side
+     - 0.44
+     - four 10/8 µm a side
+     - 0.22
+   * - Bank's sink against its reference
+     - 6.8/3 µm
+     - 0.72
+     - unchanged here
+     - 0.72
+
+The core and OTA together come to 0.66%, and with the landed bank to 0.97%. With the bank's sinks at eight times
+their area near gm/ID 14 (0.45%) the sum is 0.80%. The ``mismatch`` bench (30 samples at typical, extracted
+core, OTA and start-up, schematic bank with its copies of VP at the 10/4 µm finger) gives
+σ(gm·R)/gm·R = 0.73%, against 1.7% for the landed design. The client pair's own mismatch moves its gm only at
+second order.
 
 Noise
 -----
 
-MP1's width was set by the headroom when slow and hot, and then checked with the ``noise`` bench: 9.43 pA/√Hz
-at 1 MHz on one output in the CI run (extracted core, OTA, start-up and bank), against 10. VP carries most of it,
-because the four-finger MP1 runs at a higher gm/ID than the first cut's 10/2 µm and the core's noise gain is
-about 2.2; the first cut measured 7.5 pA/√Hz with MP1 at 10/2 µm. A width between the two was not simulated.
-Interpolated from single-device sweeps at ss and 125 °C (0.69 V for two fingers and 0.58 V for four at 33 µA),
-three fingers would need about 0.62 V, against the 0.57 V that four need in ``make scan``, so VP would sit
-about 50 mV closer to the OTA's floor.
+At 1 MHz the output noise is mostly the channel noise of MP2 and MP1, which reaches VP through the core's noise
+gain of about 2.2. MP1 and MP2 keep the landed W/L, and the spectrum of the design lies at 8.1 to 8.3 pA/√Hz
+from 100 to 300 kHz. The larger M1, M2 and OTA pair did change the loop, because their capacitance on A and B brought the
+core's own loop from VP through MP1, A and M2 to B near the OTA's crossover. VP's noise then rose by 1.7 times
+from 150 kHz to 1.5 MHz for any Miller capacitance (``doc/notes/loop-larger-devices.md``). 5.8 pF from A to
+vss takes that peak out, and the Miller capacitor and nulling resistor then set the margin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Compensation
+     - Phase margin, worst corner (°)
+     - Noise at 1 MHz (pA/√Hz)
+     - Largest from 0.1 to 10 MHz (pA/√Hz)
+   * - 3 pF, 39 kΩ (landed)
+     - 30.2
+     - 13.1
+     - 17.8 at 1.6 MHz
+   * - 7.8 pF, 52 kΩ
+     - 69 (typical, 125 °C)
+     - 11.5
+     - 11.9 at 1.6 MHz
+   * - 3.9 pF, 78 kΩ, 5.8 pF on A
+     - 57.1 (fast, −40 °C)
+     - 8.99
+     - 9.09 at 0.8 MHz
+
+The last row is the design, with the core, OTA and start-up extracted. The other rows are schematic runs at
+typical. The bank's own share is 3.3 pA/√Hz at 1 MHz.
