@@ -155,7 +155,7 @@ Choice
   parallel, so it has nine times the replica unit's area at its W/L. Every device is its own instance.
 - R_S: ten rppd units of 2 µm by 5 µm in series, 6.81 kΩ at typical, which sets 20.0 µA.
 - Replica device: five units in parallel at 10 µA, ρ = 1/5, the −0.5 to +1.6% row of the scan.
-- R: eleven units of the same rppd, so gm·R = 1.1 gm·R_S lands at 1.23 at typical. R_t = R/22 is two units in
+- R: eleven units of the same rppd, so gm·R = 1.1 gm·R_S lands at 1.22 at typical. R_t = R/22 is two units in
   parallel, and ΔV = I_t·R_t is 6.9 mV at typical, a ninth of the replica's effective overdrive.
 - MP1 and MP2: eight 10/4 µm fingers each, the team's PMOS finger for every copy of VP. They have the W/L of
   the landed four 10/2 µm fingers, so VP sits where it did (0.515 V when slow and hot in the scan), at four
@@ -165,6 +165,8 @@ Choice
   common-centroid over two rows. Its tail is three 1.8/1 µm devices in series, 0.2 of M1 in M1's layers, 4 µA.
 - Loop: 3.9 pF from VP to B (four 25 µm plates) in series with 78 kΩ (twelve 1/25 µm rppd units), and 5.8 pF
   from A to vss (six 25 µm plates), see Noise below.
+- Start-up: the injector is 2/0.5 µm, four times the landed width, because it charges the filter on A after
+  power-down. It leaks at most 4.6 nA into A while the core runs (fast corner).
 
 Prediction against the bench
 ----------------------------
