@@ -522,12 +522,12 @@ def bank(block):
 
 def core(block):
     resistors = [f"Xrs{index}" for index in range(1, 11)]
-    nulling = [f"Xrz{index}" for index in range(1, 13)]
+    nulling = [f"Xrz{index}" for index in range(1, 11)]
     # Every other unit turned over, so each net between two units has one track
     block.row(nulling, flip=nulling[1::2])
-    block.row(["Xcc1", "Xcc2", "Xcc3", "Xcc4"], gates="up", shared=True)
-    block.row(["Xca1", "Xca2", "Xca3"])
-    block.row(["Xca4", "Xca5", "Xca6"])
+    block.row(["Xcc1", "Xcc2"], gates="up", shared=True)
+    block.row(["Xca1", "Xca2", "Xca3", "Xca4"])
+    block.row(["Xca5", "Xca6", "Xca7", "Xca8"])
     block.row(["tap", *resistors, "tap", "Xmf", "Xma", "tap"], flip=resistors[0::2])
 
     # M1's two units at the centre of six rows of three units, mirrored in pairs

@@ -205,11 +205,11 @@ Xrs9 r8 r9 vss rppd w=2u l=5u
 Xrs10 r9 foot vss rppd w=2u l=5u
 
 * MILLER COMPENSATION, VP TO B
-Xcc1 vp nz cap_cmim w=25u l=25u   ; 3.9 pF in four plates, crossover near 2 MHz
+* Kept small because VP follows vdd up a supply ramp, and Cc's current into B then moves every copy
+* of VP by about twice its share of the core current.
+Xcc1 vp nz cap_cmim w=25u l=25u   ; 1.9 pF in two plates, crossover near 2 MHz
 Xcc2 vp nz cap_cmim w=25u l=25u
-Xcc3 vp nz cap_cmim w=25u l=25u
-Xcc4 vp nz cap_cmim w=25u l=25u
-Xrz1 nz z1 vss rppd w=1u l=25u   ; 78 kOhm in twelve units, left-half-plane zero
+Xrz1 nz z1 vss rppd w=1u l=25u   ; 65 kOhm in ten units, left-half-plane zero
 Xrz2 z1 z2 vss rppd w=1u l=25u
 Xrz3 z2 z3 vss rppd w=1u l=25u
 Xrz4 z3 z4 vss rppd w=1u l=25u
@@ -218,17 +218,17 @@ Xrz6 z5 z6 vss rppd w=1u l=25u
 Xrz7 z6 z7 vss rppd w=1u l=25u
 Xrz8 z7 z8 vss rppd w=1u l=25u
 Xrz9 z8 z9 vss rppd w=1u l=25u
-Xrz10 z9 z10 vss rppd w=1u l=25u
-Xrz11 z10 z11 vss rppd w=1u l=25u
-Xrz12 z11 b vss rppd w=1u l=25u
+Xrz10 z9 b vss rppd w=1u l=25u
 
 * FILTER ON A
 * Without it VP's noise peaks by 1.6 times near 1.5 MHz, whatever Cc is, because the larger
 * M1, M2 and OTA pair put the core's own loop through A and B near the OTA's crossover.
-Xca1 a vss cap_cmim w=25u l=25u   ; 5.8 pF in six plates
+Xca1 a vss cap_cmim w=25u l=25u   ; 7.8 pF in eight plates
 Xca2 a vss cap_cmim w=25u l=25u
 Xca3 a vss cap_cmim w=25u l=25u
 Xca4 a vss cap_cmim w=25u l=25u
 Xca5 a vss cap_cmim w=25u l=25u
 Xca6 a vss cap_cmim w=25u l=25u
+Xca7 a vss cap_cmim w=25u l=25u
+Xca8 a vss cap_cmim w=25u l=25u
 .ends

@@ -13,7 +13,7 @@ mode rising with the supply (DR20) adds its own share.
 
 Tried: four of the six filter plates on A returned to vdd in place of vss, so that A takes a current like B's
 during the ramp. The outputs then sat 3.1% low during the ramp, but dipped to 5.5% low when it ended, and the
-figure read 2.15 µs. An OTA tail of 6 µA gave 2.06 µs, and the filter on A removed 2.07 µs. The filter stays on vss.
+figure read 2.15 µs. An OTA tail of 6 µA gave 2.06 µs, and the core without the filter on A 2.07 µs. The filter stays on vss.
 
 Not fixed. The bank's lower compliance (DR19, DR20) takes the loads' share out; what remains of the Miller
 current must then be checked again on the whole IP.
