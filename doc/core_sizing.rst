@@ -163,8 +163,8 @@ Choice
   always fingers of at most 10 µm.
 - OTA: the input pair is four 10/8 µm fingers a side, four times the landed pair's area at its W/L, drawn
   common-centroid over two rows. Its tail is three 1.8/1 µm devices in series, 0.2 of M1 in M1's layers, 4 µA.
-- Loop: 3.9 pF from VP to B (four 25 µm plates) in series with 78 kΩ (twelve 1/25 µm rppd units), and 5.8 pF
-  from A to vss (six 25 µm plates), see Noise below.
+- Loop: 1.9 pF from VP to B (two 25 µm plates) in series with 65 kΩ (ten 1/25 µm rppd units), and 7.8 pF
+  from A to vss (eight 25 µm plates), see Noise below.
 - Start-up: the injector is 2/0.5 µm, four times the landed width, because it charges the filter on A after
   power-down. It leaks at most 4.6 nA into A while the core runs (fast corner).
 
@@ -258,8 +258,10 @@ At 1 MHz the output noise is mostly the channel noise of MP2 and MP1, which reac
 gain of about 2.2. MP1 and MP2 keep the landed W/L, and the spectrum of the design lies at 8.1 to 8.3 pA/√Hz
 from 100 to 300 kHz. The larger M1, M2 and OTA pair did change the loop, because their capacitance on A and B brought the
 core's own loop from VP through MP1, A and M2 to B near the OTA's crossover. VP's noise then rose by 1.7 times
-from 150 kHz to 1.5 MHz for any Miller capacitance (``doc/notes/loop-larger-devices.md``). 5.8 pF from A to
-vss takes that peak out, and the Miller capacitor and nulling resistor then set the margin:
+from 150 kHz to 1.5 MHz for any Miller capacitance (``doc/notes/loop-larger-devices.md``). A capacitor from A
+to vss takes that peak out, and the Miller capacitor and nulling resistor then set the margin. The Miller
+capacitor is kept small, because its current into B while VP follows a supply ramp moves every output
+(``doc/notes/startup-supply-ramp.md``):
 
 .. list-table::
    :header-rows: 1
@@ -280,6 +282,10 @@ vss takes that peak out, and the Miller capacitor and nulling resistor then set 
      - 57.1 (fast, −40 °C)
      - 8.99
      - 9.09 at 0.8 MHz
+   * - 1.9 pF, 65 kΩ, 7.8 pF on A
+     - 50.4 (fast, −40 °C)
+     - 8.89
+     - 8.89 at 1.0 MHz
 
-The last row is the design, with the core, OTA and start-up extracted. The other rows are schematic runs at
-typical. The bank's own share is 3.3 pA/√Hz at 1 MHz.
+The last row is the design. The last two rows have the core, OTA and start-up extracted, and the others are
+schematic runs at typical. The bank's own share is 3.3 pA/√Hz at 1 MHz.

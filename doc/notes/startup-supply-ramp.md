@@ -11,9 +11,10 @@ into B. The loop answers by taking that current off MP2, which moves every copy 
 of about 2.2 multiplies it. The landed 3 pF gave the same effect at four fifths of the size, and the loads' common
 mode rising with the supply (DR20) adds its own share.
 
-Tried: four of the six filter plates on A returned to vdd in place of vss, so that A takes a current like B's
+Tried: four of the six filter plates on A connected to vdd in place of vss, so that A takes a current like B's
 during the ramp. The outputs then sat 3.1% low during the ramp, but dipped to 5.5% low when it ended, and the
 figure read 2.15 µs. An OTA tail of 6 µA gave 2.06 µs, and the core without the filter on A 2.07 µs. The filter stays on vss.
 
-Not fixed. The bank's lower compliance (DR19, DR20) takes the loads' share out; what remains of the Miller
-current must then be checked again on the whole IP.
+Fix: the Miller capacitor is halved to 1.9 pF, with 65 kΩ in ten units and 7.8 pF on A, which keeps the noise
+at 8.9 pA/√Hz and the phase margin at 50 degrees or more. The `top` bench at fast, −40 °C then reads 0 µs
+(extracted core, OTA and start-up).
