@@ -534,10 +534,9 @@ def core(block):
     def unit(name):
         return [f"{name}_{index}" for index in range(1, 10)]
 
-    grid = [[f"Xm2_{3 * row + column + 1}" for column in range(3)] for row in range(6)]
-    grid[2][1], grid[3][1] = "Xm1_1", "Xm1_2"
     m2 = iter(f"Xm2_{index}" for index in range(1, 17))
-    grid = [[name if name.startswith("Xm1") else next(m2) for name in row] for row in grid]
+    grid = [[f"Xm1_{row - 1}" if (row, column) in ((2, 1), (3, 1)) else next(m2) for column in range(3)]
+            for row in range(6)]
     for index, names in enumerate(grid):
         block.row(["tap", "dummy", *unit(names[0]), "tap", *unit(names[1]), "tap", *unit(names[2]), "dummy", "tap"],
                   gates="up" if index % 2 else "down", shared=index % 2 == 1)
