@@ -247,9 +247,11 @@ device's area:
 
 The core and OTA together come to 0.66%, and with the landed bank to 0.97%. With the bank's sinks at eight times
 their area near gm/ID 14 (0.45%) the sum is 0.80%. The ``mismatch`` bench (30 samples at typical, extracted
-core, OTA and start-up, schematic bank with its copies of VP at the 10/4 µm finger) gives
-σ(gm·R)/gm·R = 0.73%, against 1.7% for the landed design. The client pair's own mismatch moves its gm only at
-second order.
+core, OTA and start-up, schematic bank with its copies of VP at the 10/4 µm finger) gave σ(gm·R)/gm·R = 0.73%
+with the first compensation (3.9 pF) and 1.02% with the final one, against 1.7% for the landed design. The
+capacitors do not move the operating point, but a changed device list changes the draw. The bank's own
+``branch_mismatch`` moved from 1.05 to 1.29% between the two runs, so the difference is the scatter of 30
+samples, about 13% of σ. The client pair's own mismatch moves its gm only at second order.
 
 Noise
 -----
