@@ -13,13 +13,16 @@ M2_UNITS = 16
 RS_UNITS = 10
 R_UNITS = 11
 CLIENT_UNITS = 5  # replica device of the client pair, one side
-UNIT_AREA_UM2 = 1.5 * 1.0
-MP_AREA_UM2 = 4 * 10 * 2.0  # MP1, MP2 and the bank's feed, four 10/2 um fingers each
-OTA_INPUT_AREA_UM2 = 2 * 10 * 4.0
+UNIT_AREA_UM2 = 9 * 1.5 * 1.0  # a unit of M1 and M2: three in series of three replica devices in parallel
+MP_FINGERS = 8  # MP1, MP2 and the bank's feed, 10/4 um fingers each
+MP_AREA_UM2 = MP_FINGERS * 10 * 4.0
+OTA_INPUT_FINGERS = 4  # 10/8 um, a side
+OTA_INPUT_AREA_UM2 = OTA_INPUT_FINGERS * 10 * 8.0
 OTA_LOAD_AREA_UM2 = 10 * 4.0
-SINK_AREA_UM2 = 6.8 * 3.0
-FILTER_OHM = 2.6e3  # VNB filter, one 1/10 um rppd
-FILTER_F = 3.7e-12
+SINK_UNITS = 4  # 10/4 um
+SINK_AREA_UM2 = SINK_UNITS * 10 * 4.0
+FILTER_OHM = 10.4e3  # VNB filter, four 1/10 um rppd
+FILTER_F = 14.8e-12  # its plates and the sinks' gates
 NOISE_HZ = 1e6
 NOMINAL_VDD = 1.2
 
@@ -41,9 +44,9 @@ class Parameters:
     unit: Device  # replica unit 1.5/1 um, source on the bulk: gm/ID quantities (weak-inversion n, I_spec at g = 0.5)
     client: Device  # the same unit with its source at the client's tail voltage
     unit_large: Device  # the same unit fitted on V_G against I over the core's range, body effect included
-    sink: Device  # bank sink 6.8/3 um
-    ota_input: Device  # one 10/4 um finger of the OTA input pair, two a side
-    pmos: Device  # one 10/2 um finger of MP1, MP2 and the feed
+    sink: Device  # one 10/4 um unit of a bank sink
+    ota_input: Device  # one 10/8 um finger of the OTA input pair
+    pmos: Device  # one 10/4 um finger of MP1, MP2 and the feed
     ota_load: Device  # OTA load 10/4 um
     r_unit: float  # ohm, one 2/5 um rppd unit at 20 uA
     core_current: float  # A, one branch of the core in its fixture
@@ -171,10 +174,10 @@ def mismatch_terms(p, pelgrom):
     ota_current = current / 10  # 2 uA a side, the tail at a fifth of M1's density
     m1 = 1 / gm_over_id(p, p.unit, current, M1_UNITS)
     m2 = 1 / gm_over_id(p, p.unit, current, M2_UNITS)
-    input_gm = gm_over_id(p, p.ota_input, ota_current, 2) * ota_current
+    input_gm = gm_over_id(p, p.ota_input, ota_current, OTA_INPUT_FINGERS) * ota_current
     load_gm = gm_over_id(p, p.ota_load, ota_current) * ota_current
-    pmos = gm_over_id(p, p.pmos, current, 4)
-    sink = gm_over_id(p, p.sink, current)
+    pmos = gm_over_id(p, p.pmos, current, MP_FINGERS)
+    sink = gm_over_id(p, p.sink, current, SINK_UNITS)
     return {
         "offset M1": np.hypot(pelgrom.nmos_vt, m1 * pelgrom.nmos_beta) / np.sqrt(M1_UNITS * UNIT_AREA_UM2),
         "offset M2": np.hypot(pelgrom.nmos_vt, m2 * pelgrom.nmos_beta) / np.sqrt(M2_UNITS * UNIT_AREA_UM2),
@@ -188,7 +191,7 @@ def mismatch_terms(p, pelgrom):
 
 def output_mismatch(p, pelgrom):
     """sigma((I1 - I2) / I) of two outputs: their own sinks against each other, feed and reference shared."""
-    sink = gm_over_id(p, p.sink, p.core_current)
+    sink = gm_over_id(p, p.sink, p.core_current, SINK_UNITS)
     return np.sqrt(2) * device_sigma(pelgrom.nmos_vt, pelgrom.nmos_beta, SINK_AREA_UM2, sink)
 
 
@@ -260,20 +263,20 @@ def noise_shares(p):
         gm = gm_over_id(p, device, device_current, units) * device_current
         return thermal_current_density(p, device, device_current, units) / gm**2
 
-    input_gm = gm_over_id(p, p.ota_input, ota_current, 2) * ota_current
+    input_gm = gm_over_id(p, p.ota_input, ota_current, OTA_INPUT_FINGERS) * ota_current
     offset_density = (gate_density(p.unit, current, M1_UNITS) + gate_density(p.unit, current, M2_UNITS)
-                      + 2 * gate_density(p.ota_input, ota_current, 2)
+                      + 2 * gate_density(p.ota_input, ota_current, OTA_INPUT_FINGERS)
                       + 2 * thermal_current_density(p, p.ota_load, ota_current) / input_gm**2)
     # MP1's noise moves I_A, so the ratio; MP2's moves I_B, the ratio the other way, and
     # is not copied itself, because the output follows VP and not MP2's drain
-    mirror = thermal_current_density(p, p.pmos, current, 4)
+    mirror = thermal_current_density(p, p.pmos, current, MP_FINGERS)
     slope = per_ratio() / current
     vp = offset_density * per_volt_offset() ** 2 + mirror * (slope**2 + (slope + 1) ** 2)
 
-    sink_gm = gm_over_id(p, p.sink, current) * current
+    sink_gm = gm_over_id(p, p.sink, current, SINK_UNITS) * current
     filter_gain = 1 / (1 + (2 * np.pi * NOISE_HZ * FILTER_OHM * FILTER_F) ** 2)
-    bank = (thermal_current_density(p, p.pmos, current, 4)
-            + 2 * thermal_current_density(p, p.sink, current)
+    bank = (thermal_current_density(p, p.pmos, current, MP_FINGERS)
+            + 2 * thermal_current_density(p, p.sink, current, SINK_UNITS)
             + 4 * BOLTZMANN * kelvin * FILTER_OHM * sink_gm**2 * filter_gain)
     return {"vp": float(np.sqrt(vp)), "bank": float(np.sqrt(bank)), "total": float(np.sqrt(vp + bank))}
 

@@ -36,9 +36,9 @@ CORE_WINDOWS = {"corner": (18e-6, 20e-6), "low": (28e-6, 30e-6), "high": (38e-6,
 # name: (model, w, l, sources); gate swept from 0 to 1.3 V, magnitudes for the PMOS.
 DEVICES = {
     "unit": ("nmos", 1.5, 1.0, SOURCES_V),
-    "sink": ("nmos", 6.8, 3.0, (0.0,)),
-    "ota_input": ("nmos", 10.0, 4.0, (0.0,)),
-    "pmos": ("pmos", 10.0, 2.0, (0.0,)),
+    "sink": ("nmos", 10.0, 4.0, (0.0,)),
+    "ota_input": ("nmos", 10.0, 8.0, (0.0,)),
+    "pmos": ("pmos", 10.0, 4.0, (0.0,)),
     "ota_load": ("pmos", 10.0, 4.0, (0.0,)),
 }
 

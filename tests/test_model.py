@@ -106,7 +106,7 @@ PELGROM = model.Pelgrom(nmos_vt=3.9e-3, nmos_beta=0.005, pmos_vt=2.2e-3, pmos_be
 
 def test_output_mismatch_known_answer():
     p = parameters()
-    efficiency = celgm.gm_over_id(p, p.sink, p.core_current)
+    efficiency = celgm.gm_over_id(p, p.sink, p.core_current, celgm.SINK_UNITS)
     expected = math.sqrt(2) * math.hypot(efficiency * 3.9e-3, 0.005) / math.sqrt(celgm.SINK_AREA_UM2)
     assert model.output_mismatch(p, PELGROM) == pytest.approx(expected, rel=1e-9)
 
@@ -180,12 +180,16 @@ def count(path, pattern):
 
 
 def test_constants_match_the_netlists():
-    assert count("spice/celgm_core.spice", r"^Xm1_\d+ ") == celgm.M1_UNITS
-    assert count("spice/celgm_core.spice", r"^Xm2_\d+ ") == celgm.M2_UNITS
+    assert count("spice/celgm_core.spice", r"^Xm1_\d+_1 ") == celgm.M1_UNITS
+    assert count("spice/celgm_core.spice", r"^Xm2_\d+_1 ") == celgm.M2_UNITS
+    assert count("spice/celgm_core.spice", r"^Xm1_1_\d+ .* w=1.5u l=1u") * 1.5 * 1.0 == celgm.UNIT_AREA_UM2
+    assert count("spice/celgm_core.spice", r"^Xmp1_\d+ .* w=10u l=4u") == celgm.MP_FINGERS
+    assert count("spice/celgm_bank.spice", r"^Xpf\d+ .* w=10u l=4u") == celgm.MP_FINGERS
+    assert count("spice/celgm_ota.spice", r"^Xmin1_\d+ .* w=10u l=8u") == celgm.OTA_INPUT_FINGERS
     assert count("spice/celgm_core.spice", r"^Xrs\d+ .* rppd w=2u l=5u") == celgm.RS_UNITS
     assert count("bench/resistor.inc", r"^Xr\d+ .* rppd w=2u l=5u") == celgm.R_UNITS
     assert count("bench/loads.inc", r"^Xclient_a\d+ .* w=1.5u l=1u") == celgm.CLIENT_UNITS
-    assert count("spice/celgm_bank.spice", r"^Xn1 .* w=6.8u l=3u") == 1
+    assert count("spice/celgm_bank.spice", r"^Xn1_\d+ .* w=10u l=4u") == celgm.SINK_UNITS
 
 
 # BENCH SCRIPT
