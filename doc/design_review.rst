@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who worked concrete cases through it at the worst
 corners. A second reading of the plan and the specification added DR8 and DR9, a review of the first
-cut DR10 to DR13, and a review of the changed plan DR14 to DR18. Each finding below was
-fixed in the plan or in the circuit, and each names the run or test that covers it. A run named here is
+cut DR10 to DR13, and a review of the changed plan DR14 to DR18. Measuring the landed design at both
+temperature ends of every corner added DR19 to DR24, and a review of the error budget, the macro and the 3.3 V
+variant DR25 to DR29. Each finding below was fixed in the plan or in the circuit, or is planned for a later
+step where the table says so, and each names the run or test that covers it. A run named here is
 a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by ``signoff run`` in CI.
 
 .. list-table::
@@ -139,3 +141,84 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
      - minor
      - The sizing note writes the formula with n, and the budget is 270 µA.
      - ``gmr_typical``, ``supply_current``; the model's agreement row is still to come
+   * - DR19
+     - At ss, 1.08 V, 125 °C with low R the DAC's 8/1 µm diode put ``dac_i`` and ``dac_q`` at 0.362 V, under the
+       bank's 0.434 V compliance, so ``outputs_match`` read 1.89% and ``testi_accuracy`` 3.80%. The rows were
+       held at each corner's own temperature and missed it.
+     - serious
+     - The lock holds ``outputs_match``, ``startup``, ``startup_final`` and ``testi_accuracy`` at both
+       temperature ends. The sinks are four 10/4 µm units each (gm/ID near 15, 7.8 times the area), the
+       cascode bias was retuned and the pin switches are 20/0.13 µm NMOS with 16/0.3 µm PMOS, so every
+       output's compliance lies at least 20 mV under its next stage's pin voltage.
+     - ``compliance_margin``, ``output_compliance``, ``outputs_match`` and ``testi_accuracy`` at every corner
+       and both temperature ends; ``make crossed``
+   * - DR20
+     - ``startup`` read 1.89 µs at ff, 1.32 V, −40 °C, with every output about 5% low while the supply ramped.
+     - minor
+     - The ramp, not compliance, held the outputs low: the Miller capacitor pushed current into B while VP
+       followed the supply (``doc/notes/startup-supply-ramp.md``). The Miller capacitor was halved to
+       1.9 pF and a 7.8 pF capacitor on A carries the loop's phase instead.
+     - ``startup`` at every corner and both temperature ends
+   * - DR21
+     - σ(gm·R)/gm·R was 1.67% over 30 samples (model 1.94%), so three sigma exceeded the PVT spread.
+     - serious
+     - M1 and M2 units of nine replica devices (three in series of three in parallel), MP1 and MP2 of eight
+       10/4 µm fingers, the OTA pair of four 10/8 µm fingers a side and sinks at 7.8 times their area. The
+       core scan keeps gm·R within −0.5 and +1.6% over its 19 cases (``doc/core_sizing.rst``).
+     - ``gmr_mismatch`` (30 samples, binding at 1%), ``model`` (1,000 samples), ``make scan``
+   * - DR22
+     - The test block drew 64 µA of the IP's 133 µA in normal operation.
+     - minor
+     - The gate-bias feed (a local mirror on one always-on VP finger), the replica pair, the step string, the
+       servo and the follower run in codes 7 to 9 only, through the decoder's ``active`` pair. The sinks s7 and
+       s8 are held in saturation by source followers while idle, because letting them collapse moved every
+       output by up to 3.6% through the bank's shared gate lines (``doc/notes/test-sink-hold.md``); they keep
+       40 µA of the saving. The tester waits out the settling on entering code 7.
+     - ``supply_current``, ``pin_shift``, ``gmr`` (``testi_settle_us``), ``shares``
+   * - DR23
+     - The noise spectrum of ``tail_i1`` peaked at 10.3 pA/√Hz near 2 MHz, inside the modulator's band, and
+       read 11.1 pA/√Hz at 100 kHz.
+     - minor
+     - The larger core devices lower the flicker share, and the capacitor on A takes out the peak that the
+       core's inner loop made near the OTA's crossover; the bank's filter is 10.4 kΩ with its pole near 1 MHz.
+     - ``noise_band`` (largest noise from 0.1 to 10 MHz) and ``output_noise`` at typical
+   * - DR24
+     - The benches simulate Yosys's netlist of the decoder, not the flow's routed one, and the flow's five input
+       slew violations are read by no row.
+     - minor
+     - Planned for the macro step: the benches will simulate the flow's final netlist, and its slew,
+       capacitance and fanout violations will be a row.
+     - not built yet; listed in ``signoff/pending``
+   * - DR25
+     - Wider sinks at gm/ID 11 would still leave the DAC outputs out of compliance when slow and hot.
+     - serious
+     - As DR19: sinks near gm/ID 15 and pin switches with less drop, sized from one-stack and whole-IP runs of
+       our own (``doc/notes/bank-low-compliance.md``).
+     - ``compliance_margin`` at every corner and both temperature ends
+   * - DR26
+     - The σ(gm·R) budget counted the sinks' area twice, and a true σ of 1.1% passes a 30-sample row only about a
+       quarter of the time.
+     - serious
+     - The sizes above aim at 0.8% by the model's shares, and the model's 1,000 samples are printed beside the
+       30 transistor samples.
+     - ``gmr_mismatch``, ``model`` (``gmr_sigma_pct``)
+   * - DR27
+     - In the 3.3 V variant, level shifters with ``vddl`` absent settle at random and could tie the outputs
+       together through TESTI.
+     - serious
+     - Planned for the variant: a ``vddl``-good detector holds every shifter on its safe side.
+     - not built yet; the variant is listed in ``signoff/pending``
+   * - DR28
+     - ``make results`` needed 22 CPU-minutes, and the plan's changes would have pushed CI past its budget.
+     - serious
+     - The whole-IP transients took a 10 ns largest step, so they ran about 6,000 steps whatever the
+       circuit did. They now take at most 100 ns with the settling times interpolated, which ran about four
+       times faster and gave the same figures to the fifth digit. The model's block runs and its ``gmr`` deck
+       run side by side, and ``make results`` builds in parallel and starts the flow first. The mismatch bench
+       stays on ``.op`` and ``.ac``, and ``gmr`` shows that the ``.ac`` gm and the transient step agree.
+     - ``gm_agreement``; ``make results`` and ``.ci/run`` timed from a clean clone (README)
+   * - DR29
+     - The lv loads table would leave the 3.3 V variant's tails out of compliance.
+     - minor
+     - Planned for the variant: its own loads table with the driver's common mode at 1.2 V or more.
+     - not built yet; the variant is listed in ``signoff/pending``

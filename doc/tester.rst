@@ -49,9 +49,11 @@ Sequence
 
 1. Ramp the supply and wait 20 µs. Every output settles within 2 µs of the supply passing 1.08 V in the ``top``
    bench, at every corner.
-2. For each code in the order 7, 8, 9 and then 1 to 6: set TSEL, wait 2 µs, and average TESTI's current over at
-   least 2 µs. In the ``gmr`` bench TESTI's current settles within 0.01% of its final value
-   in 0.63 µs or less after each change of code, at every corner and temperature end.
+2. For each code in the order 7, 8, 9 and then 1 to 6: set TSEL, wait, and average TESTI's current over at
+   least 2 µs. The wait is 10 µs after entering code 7, because the test block wakes there and its servo brings
+   the replica pair's tail to its level over a few microseconds, and 2 µs after every other change of code. In
+   the ``gmr`` bench TESTI's current settles within 0.01% of its final value in SETTLE_US µs or less after
+   each change of code (code 7 sets the figure), at every corner and temperature end.
 3. Compute gm·R = 22·(I7 − I8)/I9 and compare it and each current with the limits below.
 4. Assert PD and read the supply current after 20 µs.
 

@@ -25,17 +25,25 @@ current has to be known.
 
 ## How it works
 
-M1 is two replica units and M2 is eight times M1 on R_S, ten rppd units. The NMOS-input OTA drives the
-PMOS gate line VP so that the drains of M1 and M2 sit within 2 mV of each other, which removes the PMOS
-channel-length modulation from the current. MP1 and MP2 are four 10/2 µm fingers each, so that VP stays clear
-of the OTA's output floor when slow and hot. The loop is compensated by 3 pF from VP to B with a nulling
-resistor. The replica device, the transconductor that the modulator is built from, is five units at 10 µA,
-a fifth of M1's inversion coefficient, which holds gm·R within −0.6 to +1.0% of typical over the corners. R is eleven
-units of R_S's rppd, so gm·R is 1.23 at typical. An injection start-up pulls current into M1 until the core
-runs, and then draws about 0.8 µA (these figures from the CI run named under Results, extracted blocks). The bank copies the core through a PMOS feed into its own reference at
-gm/ID ≈ 8. The test block holds the replica pair with an on-chip gate bias, the step resistor R_t = R/22 and
-the transmission gates that steer one branch to TESTI; a follower holds drain B at drain A while the pair
-is read. The decoder is synthesised to the kit's standard cells and simulated as their transistors.
+M1 is two units and M2 is eight times M1 on R_S, ten rppd units. A unit of M1 and M2 is nine replica devices,
+three in series of three in parallel, which has nine times the replica device's area at its W/L and keeps the
+mismatch of gm·R near 0.8%. The NMOS-input OTA (four 10/8 µm fingers a side) drives the PMOS gate line VP so
+that the drains of M1 and M2 sit within about 1 mV of each other, which removes the PMOS channel-length
+modulation from the current. MP1 and MP2 are eight 10/4 µm fingers each, and every copy of VP uses the same
+finger. The loop is compensated by 1.9 pF from VP to B with a 65 kΩ nulling resistor and by 7.8 pF on A. The
+replica device, the transconductor that the modulator is built from, is five 1.5/1 µm units at 10 µA, a fifth
+of M1's inversion coefficient, which holds gm·R within about −0.5 and +1.6% of typical over the corners. R is
+eleven units of R_S's rppd, so gm·R is 1.22 at typical. An injection start-up pulls current into M1 until the
+core runs, and then draws about 0.8 µA.
+
+The bank copies the core through a PMOS feed into its own low-voltage cascode reference. Its sinks are four
+10/4 µm units each near gm/ID 15, drawn about one common centroid, and they keep 1% of their current down to
+0.32 V when slow and hot, so the DAC's reference diode still finds them in compliance. The test block holds the
+replica pair, the step resistor R_t = R/22 and the transmission gates that steer one branch to TESTI. In codes
+7 to 9 it wakes: a local mirror feeds the pair's gate bias, a servo holds the pair's tail at seven twelfths of
+drain A, and a follower holds drain B at drain A. Outside those codes the test block is idle, and its two bank
+sinks are held in saturation so that the other outputs do not move when it wakes. The decoder is synthesised
+to the kit's standard cells and simulated as their transistors.
 
 The sizing of the core is in `doc/core_sizing.rst`, the review of the plan in `doc/design_review.rst`,
 the crossed corners in `doc/crossed_corners.md`, and each design failure met on the way in `doc/notes/`.
@@ -55,13 +63,14 @@ the crossed corners in `doc/crossed_corners.md`, and each design failure met on 
 
 | TSEL | TESTI carries | Others |
 |---|---|---|
-| 0, 10 to 15 | nothing | all outputs on their pins |
-| 1 to 6 | `tail_i1`, `tail_i2`, `tail_q1`, `tail_q2`, `dac_i`, `dac_q`, taken off its pin | other outputs on their pins |
-| 7 | replica drain A, step +ΔV | drain B follows drain A |
-| 8 | replica drain A, step −ΔV | drain B follows drain A |
-| 9 | the test reference current I_t | replica drain A at vdd |
+| 0, 10 to 15 | nothing | all outputs on their pins, test block idle |
+| 1 to 6 | `tail_i1`, `tail_i2`, `tail_q1`, `tail_q2`, `dac_i`, `dac_q`, taken off its pin | other outputs on their pins, test block idle |
+| 7 | replica drain A, step +ΔV | test block awake, drain B follows drain A |
+| 8 | replica drain A, step −ΔV | test block awake, drain B follows drain A |
+| 9 | the test reference current I_t | test block awake, replica drain A at vdd |
 
-The tester holds TESTI at 0.8 V for codes 7 to 9 and computes gm·R = 22·(I7 − I8)/I9.
+The tester holds TESTI at 0.8 V for codes 7 to 9 and computes gm·R = 22·(I7 − I8)/I9. The test block wakes
+on entering code 7, so the first reading waits longer than the others (`doc/tester.rst`).
 
 ## Results
 

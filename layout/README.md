@@ -78,13 +78,15 @@ Slt.c on the TopMetal1. LVS still sees a cap_cmim of the drawn w and l, top plat
 | Block | Rows, bottom up |
 |---|---|
 | `celgm_startup` | the weak pull-down chain, Xmk1 and the clear switch, the sense and injector PMOS |
-| `celgm_ota` | tail and power-down cut, input pair as dummy A B B A dummy, mirror load, power-down switch |
-| `celgm_bank` | two rows of two 25 um filter plates facing each other, ptaps, the eight sink units with the reference at the centre and dummies at the ends, their cascodes, ptaps, the NMOS cuts, bias and power-down switches with Xrf, the feed and bias PMOS |
-| `celgm_core` | Xrz lying, the four 22 um compensation plates facing it, R_S with the power-down NMOS, two rows of dummy, four M2, M1, four M2, dummy, then dummy, MP1 and MP2 as ABBAABBA, dummy and Xmvp |
+| `celgm_ota` | power-down cut and the tail's three series devices, the input pair common-centroid over two rows (dummy A B, B A dummy, then dummy B A, A B dummy), mirror load, power-down switch |
+| `celgm_bank` | two rows of two 25 um filter plates facing each other, ptaps, two rows of sink units, ptaps, the nine cascodes, ptaps, two rows of sink units, ptaps, the NMOS cuts and bias with the filter's four rppd units, the feed and bias PMOS |
+| `celgm_core` | the nulling resistor's ten units, the two Miller plates facing them, two rows of four plates on A, R_S with the power-down NMOS, six rows of three M1 or M2 units, MP1 and MP2 common-centroid over two rows, and Xmvp |
 
-In the core, each M2 row holds one unit of M1 at its centre and the two rows stand mirrored about their shared
-tracks, so M1 and M2 have one centroid. Every other unit of R_S is flipped. The PCell draws Xrz's 150 um straight,
-so it lies in a row of its own and sets the core's width, and the rows above the plates use only its left third.
+In the core, a unit of M1 or M2 is nine devices in one row. The six rows hold three units each, with M1's two
+units in the middle column of the two middle rows, so M1 and M2 have one centroid. Every other unit of R_S and of
+the nulling resistor is flipped. In the bank the four units of each sink and of the reference sit at (c, r) and
+(8 − c, 3 − r) of a 9 by 4 array, so every sink shares the reference's centroid and a linear gradient cancels for
+each output.
 
 ## Checking a block
 
@@ -99,9 +101,9 @@ Magic extracts the body of every rppd as a net of its own, which signoff ties to
 
 Results of `signoff run signoff/celgm_BLOCK.toml` and `make magic-drc`:
 
-| Block | Size | DRC (KLayout, Magic) | LVS | Wiring |
-|---|---|---|---|---|
-| `celgm_startup` | 29.3 um x 23.2 um | 0, 0 | match | 42 fF |
-| `celgm_ota` | 36.6 um x 40.8 um | 0, 0 | match | 88 fF |
-| `celgm_bank` | 55.4 um x 125.4 um | 0, 0 | match | 298 fF |
-| `celgm_core` | 153.6 um x 73.9 um | 0, 0 | match | 313 fF |
+| Block | Size | DRC (KLayout, Magic) | LVS |
+|---|---|---|---|
+| `celgm_startup` | 29.3 um x 23.2 um | 0, 0 | match |
+| `celgm_ota` | 64.6 um x 56.9 um | 0, 0 | match |
+| `celgm_bank` | 74.1 um x 190.1 um | 0, 0 | match |
+| `celgm_core` | 109.5 um x 220.9 um | 0, 0 | match |
