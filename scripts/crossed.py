@@ -16,8 +16,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/celgm.toml"
-BENCHES = ["top", "gmr", "loop", "testi"]
-LONGEST_FIRST = ["testi", "gmr", "top", "loop"]
+BENCHES = ["top", "gmr", "loop", "testi", "compliance"]
+LONGEST_FIRST = ["testi", "gmr", "compliance", "top", "loop"]
 RUN_TIMEOUT_S = 40 * 60
 
 # The runs read a copy of these, so that a circuit edited meanwhile can't mix into them

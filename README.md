@@ -172,7 +172,7 @@ Other targets, none of them in CI:
 | `make magic-drc` | Magic's full DRC on the drawn blocks; fails on any error |
 | `make layout-png` | the layout pictures in `doc/` |
 | `make scan` | the core's K, replica size and R_S over 19 corners and crossings, the table of `doc/core_sizing.rst` |
-| `make crossed` | the `top`, `gmr`, `loop` and `testi` benches at the crossed corners, written to `doc/crossed_corners.md` |
+| `make crossed` | the `top`, `gmr`, `loop`, `testi` and `compliance` benches at the crossed corners, written to `doc/crossed_corners.md` |
 | `make gmid` | the gm/ID tables in `build/gmid` |
 | `make decode` | the decoder synthesised to `build/spice/celgm_decode.spice` |
 | `make plots`, `make datasheet-tables` | the plots and generated tables of `doc/` from a finished sign-off run |
