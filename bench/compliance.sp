@@ -57,7 +57,8 @@ Vout_tail_q2 tail_q2 out_tail_q2 0
 Vout_dac_i dac_i out_dac_i 0
 Vout_dac_q dac_q out_dac_q 0
 
-.tran 10n {29u+sweep}
+* Steps of at most 50 ns, 2.4 mV of the sweep, between which the compliance is interpolated
+.tran 10n {29u+sweep} 0 50n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -18,7 +18,8 @@ MP_FINGERS = 8  # MP1, MP2 and the bank's feed, 10/4 um fingers each
 MP_AREA_UM2 = MP_FINGERS * 10 * 4.0
 OTA_INPUT_FINGERS = 4  # 10/8 um, a side
 OTA_INPUT_AREA_UM2 = OTA_INPUT_FINGERS * 10 * 8.0
-OTA_LOAD_AREA_UM2 = 10 * 4.0
+OTA_LOAD_FINGERS = 2  # 10/8 um, a side
+OTA_LOAD_AREA_UM2 = OTA_LOAD_FINGERS * 10 * 8.0
 SINK_UNITS = 4  # 10/4 um
 SINK_AREA_UM2 = SINK_UNITS * 10 * 4.0
 FILTER_OHM = 10.4e3  # VNB filter, four 1/10 um rppd
@@ -47,9 +48,10 @@ class Parameters:
     sink: Device  # one 10/4 um unit of a bank sink
     ota_input: Device  # one 10/8 um finger of the OTA input pair
     pmos: Device  # one 10/4 um finger of MP1, MP2 and the feed
-    ota_load: Device  # OTA load 10/4 um
+    ota_load: Device  # one 10/8 um finger of the OTA load
     r_unit: float  # ohm, one 2/5 um rppd unit at 20 uA
     core_current: float  # A, one branch of the core in its fixture
+    copy_gain: float  # a bank output's current over the core's branch, in the same fixture
     supply_slope: float  # 1/V, d ln I / d VDD of the core in its fixture
 
 
@@ -90,6 +92,11 @@ def m1_inversion(p, current=None):
 
 # CLIENT
 
+def output_current(p):
+    """The current of a bank output, which the client's tail carries."""
+    return p.core_current * p.copy_gain
+
+
 def client_gm(p, tail_current):
     """gm of one side of the client pair, replica device of CLIENT_UNITS units at half the tail."""
     current = tail_current / 2
@@ -98,14 +105,14 @@ def client_gm(p, tail_current):
 
 
 def gmr(p, tail_current=None):
-    """Client gm times R, R being R_UNITS rppd units; the tail carries the core's current by default."""
-    tail_current = p.core_current if tail_current is None else tail_current
+    """Client gm times R, R being R_UNITS rppd units; the tail carries a bank output's current by default."""
+    tail_current = output_current(p) if tail_current is None else tail_current
     return client_gm(p, tail_current) * R_UNITS * p.r_unit
 
 
 def client_source_voltage(p, vcmi, tail_current=None):
     """Tail node of the client pair: V_S = (V_G - V_T0) / n - U_T v(IC)."""
-    tail_current = p.core_current if tail_current is None else tail_current
+    tail_current = output_current(p) if tail_current is None else tail_current
     device = p.unit_large
     ic = tail_current / 2 / (CLIENT_UNITS * device.specific_current)
     return (vcmi - device.threshold) / device.n - thermal_voltage(p.celsius) * pinch_off(ic)
@@ -113,7 +120,7 @@ def client_source_voltage(p, vcmi, tail_current=None):
 
 def current_gain(p, tail_current=None):
     """d ln gm / d ln I of the client, the share of a tail current error that reaches gm*R."""
-    tail_current = p.core_current if tail_current is None else tail_current
+    tail_current = output_current(p) if tail_current is None else tail_current
     step = 1e-4
     return float(np.log(client_gm(p, tail_current * (1 + step)) / client_gm(p, tail_current)) / np.log1p(step))
 
@@ -175,7 +182,7 @@ def mismatch_terms(p, pelgrom):
     m1 = 1 / gm_over_id(p, p.unit, current, M1_UNITS)
     m2 = 1 / gm_over_id(p, p.unit, current, M2_UNITS)
     input_gm = gm_over_id(p, p.ota_input, ota_current, OTA_INPUT_FINGERS) * ota_current
-    load_gm = gm_over_id(p, p.ota_load, ota_current) * ota_current
+    load_gm = gm_over_id(p, p.ota_load, ota_current, OTA_LOAD_FINGERS) * ota_current
     pmos = gm_over_id(p, p.pmos, current, MP_FINGERS)
     sink = gm_over_id(p, p.sink, current, SINK_UNITS)
     return {
@@ -204,7 +211,7 @@ def tail_current(p, offset=0.0, ratio=1.0, copy=1.0):
 def gmr_samples(p, pelgrom, count, seed):
     """gm*R of count mismatch samples, each source drawn from its own normal distribution."""
     terms = mismatch_terms(p, pelgrom)
-    scale = p.core_current / core_current(p)  # carry the fixture's current
+    scale = output_current(p) / core_current(p)  # carry the fixture's output current
     draws = np.random.default_rng(seed).standard_normal((count, len(terms)))
     names = list(terms)
     values = np.empty(count)
@@ -220,7 +227,8 @@ def gmr_samples(p, pelgrom, count, seed):
 def gmr_mismatch_shares(p, pelgrom):
     """Each source's share of sigma(gm*R) / gm*R, by first-order sensitivity."""
     terms = mismatch_terms(p, pelgrom)
-    base = gmr(p, tail_current(p) * p.core_current / core_current(p))
+    scale = output_current(p) / core_current(p)
+    base = gmr(p, tail_current(p) * scale)
     shares = {}
     for name, sigma in terms.items():
         if name.startswith("offset"):
@@ -229,7 +237,7 @@ def gmr_mismatch_shares(p, pelgrom):
             moved = tail_current(p, ratio=1 + sigma)
         else:
             moved = tail_current(p, copy=1 + sigma)
-        shares[name] = abs(gmr(p, moved * p.core_current / core_current(p)) / base - 1)
+        shares[name] = abs(gmr(p, moved * scale) / base - 1)
     return shares
 
 
@@ -266,7 +274,7 @@ def noise_shares(p):
     input_gm = gm_over_id(p, p.ota_input, ota_current, OTA_INPUT_FINGERS) * ota_current
     offset_density = (gate_density(p.unit, current, M1_UNITS) + gate_density(p.unit, current, M2_UNITS)
                       + 2 * gate_density(p.ota_input, ota_current, OTA_INPUT_FINGERS)
-                      + 2 * thermal_current_density(p, p.ota_load, ota_current) / input_gm**2)
+                      + 2 * thermal_current_density(p, p.ota_load, ota_current, OTA_LOAD_FINGERS) / input_gm**2)
     # MP1's noise moves I_A, so the ratio; MP2's moves I_B, the ratio the other way, and
     # is not copied itself, because the output follows VP and not MP2's drain
     mirror = thermal_current_density(p, p.pmos, current, MP_FINGERS)

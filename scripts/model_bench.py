@@ -23,6 +23,7 @@ SUPPLIES = (1.08, 1.32)
 SOURCES_V = (0.0, 0.25, 0.4, 0.5, 0.6)  # the unit: M1's source, above M2's, and about the client's tail
 CORE_RANGE_A = (0.3e-6, 15e-6)  # per unit, from M2's 1.25 uA to M1's 10 uA with margin
 DRAIN_V = 0.8  # the client's drains
+SINK_V = 0.5  # the bank's outputs, about the client's tail
 GMR_CELLS = ("celgm_core", "celgm_ota", "celgm_startup", "celgm_bank", "celgm_test", "celgm_follow", "celgm_servo")
 VCMI = 0.9
 MISMATCH_SAMPLES = 1000
@@ -39,7 +40,7 @@ DEVICES = {
     "sink": ("nmos", 10.0, 4.0, (0.0,)),
     "ota_input": ("nmos", 10.0, 8.0, (0.0,)),
     "pmos": ("pmos", 10.0, 4.0, (0.0,)),
-    "ota_load": ("pmos", 10.0, 4.0, (0.0,)),
+    "ota_load": ("pmos", 10.0, 8.0, (0.0,)),
 }
 
 
@@ -88,7 +89,7 @@ def resistor_deck(head):
 
 
 def core_deck(head, netlist, vdd):
-    """Core, OTA and start-up alone, VP loaded by the bank's and test block's gates."""
+    """Core, OTA, start-up and bank, VP loaded by the test block's gates, the sinks held at SINK_V."""
     low, high = SUPPLIES
     return f"""* celgm model: core fixture
 {head}.include {netlist}
@@ -100,14 +101,24 @@ Vrun_n run_n 0 0
 Xcore vdd_core vss vp a b run run_n celgm_core
 Xota vdd vss b a vp run run_n celgm_ota
 Xstartup vdd vss vp a run run_n celgm_startup
+Xbank vdd vss vp run run_n s1 s2 s3 s4 s5 s6 s7 s8 celgm_bank
 Cvp vp vss 1p
+Vsink1 s1 0 {SINK_V}
+Vsink2 s2 0 {SINK_V}
+Vsink3 s3 0 {SINK_V}
+Vsink4 s4 0 {SINK_V}
+Vsink5 s5 0 {SINK_V}
+Vsink6 s6 0 {SINK_V}
+Vsink7 s7 0 {SINK_V}
+Vsink8 s8 0 {SINK_V}
 .control
 tran 20n 40u 0 100n
 set wr_singlescale
 set wr_vecnames
 let i_core = i(vcore) / 2
+let i_output = -i(vsink1)
 let v_ab = v(a) - v(b)
-wrdata core.txt i_core v_ab
+wrdata core.txt i_core i_output v_ab
 .endc
 .end
 """
@@ -177,9 +188,11 @@ def read_core(folder):
     current = {name: figures.window_mean(time, figures.column(table, "i_core"), *window)
                for name, window in CORE_WINDOWS.items()}
     figures.require_running(1e6 * current["corner"], "core fixture")
+    output = figures.window_mean(time, figures.column(table, "i_output"), *CORE_WINDOWS["corner"])
+    figures.require_running(1e6 * output, "bank output in the core fixture")
     low, high = SUPPLIES
     slope = (current["high"] - current["low"]) / (high - low) / current["corner"]
-    return current["corner"], slope
+    return current["corner"], output / current["corner"], slope
 
 
 def block_parameters(folder, head_text, netlist, celsius, vdd):
@@ -189,11 +202,11 @@ def block_parameters(folder, head_text, netlist, celsius, vdd):
     devices, unit_sweeps = read_devices(folder, celsius)
     r_unit = read_resistor(simulate(folder, "resistor", resistor_deck(head)))
     simulate(folder, "core", core_deck(head, netlist, vdd))
-    current, slope = read_core(folder)
-    p = model.Parameters(celsius=celsius, r_unit=r_unit, core_current=current, supply_slope=slope,
+    current, copy_gain, slope = read_core(folder)
+    p = model.Parameters(celsius=celsius, r_unit=r_unit, core_current=current, copy_gain=copy_gain, supply_slope=slope,
                          client=devices["unit"], **devices)
     # The client's n and I_spec at its own current, between the sweeps around its tail voltage
-    unit_current = current / 2 / model.celgm.CLIENT_UNITS
+    unit_current = current * copy_gain / 2 / model.celgm.CLIENT_UNITS
     clients = [model.weak_inversion_device(gate, drain, celsius, s, anchor=unit_current)
                for s, gate, drain in unit_sweeps]
     source = model.client_source_voltage(p, VCMI)
@@ -276,6 +289,7 @@ def main():
 
     # PARAMETERS
     figures.say("core_ua", 1e6 * here.core_current)
+    figures.say("copy_gain", here.copy_gain)
     figures.say("equation_core_ua", 1e6 * model.core_current(here))
     figures.say("m1_ic", model.m1_inversion(here))
     figures.say("n", here.unit.n)

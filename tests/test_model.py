@@ -25,7 +25,7 @@ def parameters(celsius=27.0, specific=0.8e-6, r_unit=680.0, current=20e-6, n=1.2
     unit = device(n, specific)
     return model.Parameters(celsius=celsius, unit=unit, client=unit, unit_large=unit, sink=device(n, 1e-6),
                             ota_input=device(n, 3e-6), pmos=device(1.3, 0.5e-6), ota_load=device(1.3, 0.3e-6),
-                            r_unit=r_unit, core_current=current, supply_slope=0.01)
+                            r_unit=r_unit, core_current=current, copy_gain=1.0, supply_slope=0.01)
 
 
 def ekv_sweep(n, specific, threshold, celsius, source=0.0):
@@ -186,6 +186,7 @@ def test_constants_match_the_netlists():
     assert count("spice/celgm_core.spice", r"^Xmp1_\d+ .* w=10u l=4u") == celgm.MP_FINGERS
     assert count("spice/celgm_bank.spice", r"^Xpf\d+ .* w=10u l=4u") == celgm.MP_FINGERS
     assert count("spice/celgm_ota.spice", r"^Xmin1_\d+ .* w=10u l=8u") == celgm.OTA_INPUT_FINGERS
+    assert count("spice/celgm_ota.spice", r"^Xml1_\d+ .* w=10u l=8u") == celgm.OTA_LOAD_FINGERS
     assert count("spice/celgm_core.spice", r"^Xrs\d+ .* rppd w=2u l=5u") == celgm.RS_UNITS
     assert count("bench/resistor.inc", r"^Xr\d+ .* rppd w=2u l=5u") == celgm.R_UNITS
     assert count("bench/loads.inc", r"^Xclient_a\d+ .* w=1.5u l=1u") == celgm.CLIENT_UNITS
