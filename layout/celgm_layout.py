@@ -499,7 +499,7 @@ def ota(block):
     # Input pair common-centroid over two rows, a tap in the middle of each for LU.b
     block.row(["tap", "dummy", "Xmin1_1", "Xmin2_1", "tap", "Xmin2_2", "Xmin1_2", "dummy", "tap"])
     block.row(["tap", "dummy", "Xmin2_3", "Xmin1_3", "tap", "Xmin1_4", "Xmin2_4", "dummy", "tap"], gates="up")
-    block.row(["tap", "dummy", "Xml1_1", "Xml2_1", "tap", "Xml2_2", "Xml1_2", "dummy", "tap"], gates="down")
+    block.row(["tap", "Xml1", "Xml2", "tap"], gates="down")
     block.row(["tap", "Xmh", "tap"])
 
 

@@ -18,8 +18,8 @@ MP_FINGERS = 8  # MP1, MP2 and the bank's feed, 10/4 um fingers each
 MP_AREA_UM2 = MP_FINGERS * 10 * 4.0
 OTA_INPUT_FINGERS = 4  # 10/8 um, a side
 OTA_INPUT_AREA_UM2 = OTA_INPUT_FINGERS * 10 * 8.0
-OTA_LOAD_FINGERS = 2  # 10/8 um, a side
-OTA_LOAD_AREA_UM2 = OTA_LOAD_FINGERS * 10 * 8.0
+OTA_LOAD_FINGERS = 1  # 10/4 um, a side
+OTA_LOAD_AREA_UM2 = OTA_LOAD_FINGERS * 10 * 4.0
 SINK_UNITS = 4  # 10/4 um
 SINK_AREA_UM2 = SINK_UNITS * 10 * 4.0
 FILTER_OHM = 10.4e3  # VNB filter, four 1/10 um rppd
@@ -48,7 +48,7 @@ class Parameters:
     sink: Device  # one 10/4 um unit of a bank sink
     ota_input: Device  # one 10/8 um finger of the OTA input pair
     pmos: Device  # one 10/4 um finger of MP1, MP2 and the feed
-    ota_load: Device  # one 10/8 um finger of the OTA load
+    ota_load: Device  # one 10/4 um finger of the OTA load
     r_unit: float  # ohm, one 2/5 um rppd unit at 20 uA
     core_current: float  # A, one branch of the core in its fixture
     copy_gain: float  # a bank output's current over the core's branch, in the same fixture

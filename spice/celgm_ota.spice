@@ -18,10 +18,8 @@ Xmin2_4 out inn tail vss sg13_lv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20
 * Near MP1's current density, so d1 sits within 30 mV of VP and the offset stays under 2 mV.
 * A load of 6 um or less can't carry half of a large tail, and the OTA then holds VP low
 * with both drains at the tail (a second operating point).
-Xml1_1 d1 d1 vddo vdd sg13_lv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; two 10/8 fingers a side, the W/L of one 10/4 at four times its area
-Xml1_2 d1 d1 vddo vdd sg13_lv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xml2_1 out d1 vddo vdd sg13_lv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xml2_2 out d1 vddo vdd sg13_lv_pmos w=10u l=8u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xml1 d1 d1 vddo vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+Xml2 out d1 vddo vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * TAIL FROM A
 Xmt_1 tail inn tx vss sg13_lv_nmos w=1.8u l=1u as=0.612p ad=0.612p ps=4.28u pd=4.28u   ; three in series like M1's layers, 0.2 of M1, 4 uA

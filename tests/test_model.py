@@ -186,7 +186,7 @@ def test_constants_match_the_netlists():
     assert count("spice/celgm_core.spice", r"^Xmp1_\d+ .* w=10u l=4u") == celgm.MP_FINGERS
     assert count("spice/celgm_bank.spice", r"^Xpf\d+ .* w=10u l=4u") == celgm.MP_FINGERS
     assert count("spice/celgm_ota.spice", r"^Xmin1_\d+ .* w=10u l=8u") == celgm.OTA_INPUT_FINGERS
-    assert count("spice/celgm_ota.spice", r"^Xml1_\d+ .* w=10u l=8u") == celgm.OTA_LOAD_FINGERS
+    assert count("spice/celgm_ota.spice", r"^Xml1 .* w=10u l=4u") == celgm.OTA_LOAD_FINGERS
     assert count("spice/celgm_core.spice", r"^Xrs\d+ .* rppd w=2u l=5u") == celgm.RS_UNITS
     assert count("bench/resistor.inc", r"^Xr\d+ .* rppd w=2u l=5u") == celgm.R_UNITS
     assert count("bench/loads.inc", r"^Xclient_a\d+ .* w=1.5u l=1u") == celgm.CLIENT_UNITS
