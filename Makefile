@@ -48,8 +48,17 @@ scan:
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed in turn when all have ended
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do $(SIGNOFF) run $$config || exit 1; done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config >build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # The test command: the project's own tests, Magic's DRC of the drawn blocks, then sign-off on every configuration
 check: test magic-drc signoff
@@ -60,7 +69,7 @@ check: test magic-drc signoff
 # first. A missed row shows in the table; a bench that leaves no table fails the target.
 RESULTS_CORES ?= 8
 RESULTS_DIR ?= build/results
-RESULTS_FIRST = flow model mismatch gmr top testi compliance noise
+RESULTS_FIRST = noise flow model mismatch gmr testi top compliance
 
 results:
 	@$(MAKE) --no-print-directory -j $(RESULTS_CORES) all
