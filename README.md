@@ -114,10 +114,10 @@ kit's KLayout deck, an LVS match and one row on the extracted block, at typical,
 
 | Block | Size | Row | Figure |
 |---|---|---|---|
-| `celgm_core` | 153.6 × 73.9 µm | branch current where V(A) = V(B), 12 to 40 µA | 18.0 to 25.0 µA |
-| `celgm_ota` | 36.6 × 40.8 µm | transconductance, at least 25 µS | 34.5 µS (fast) |
-| `celgm_startup` | 29.3 × 23.2 µm | injector current while the core runs, at most 10 nA | 1.5 nA (fast) |
-| `celgm_bank` | 55.4 × 125.4 µm | worst of eight outputs against their mean, at most 1% | 0% (no mismatch drawn) |
+| `celgm_core` | 109.5 × 220.9 µm | branch current where V(A) = V(B), 12 to 40 µA | 17.6 to 24.9 µA |
+| `celgm_ota` | 64.6 × 56.9 µm | transconductance, at least 25 µS | 34.2 µS (fast) |
+| `celgm_startup` | 29.3 × 23.2 µm | injector current while the core runs, at most 10 nA | 4.6 nA (fast) |
+| `celgm_bank` | 74.1 × 190.1 µm | worst of eight outputs against their mean, at most 1% | 0% (no mismatch drawn) |
 
 `make magic-drc` runs Magic's full DRC on the four blocks, with 0 errors each. The four planted faults are
 caught, each by the row that it moves:

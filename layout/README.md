@@ -101,9 +101,9 @@ Magic extracts the body of every rppd as a net of its own, which signoff ties to
 
 Results of `signoff run signoff/celgm_BLOCK.toml` and `make magic-drc`:
 
-| Block | Size | DRC (KLayout, Magic) | LVS |
-|---|---|---|---|
-| `celgm_startup` | 29.3 um x 23.2 um | 0, 0 | match |
-| `celgm_ota` | 64.6 um x 56.9 um | 0, 0 | match |
-| `celgm_bank` | 74.1 um x 190.1 um | 0, 0 | match |
-| `celgm_core` | 109.5 um x 220.9 um | 0, 0 | match |
+| Block | Size | DRC (KLayout, Magic) | LVS | Wiring |
+|---|---|---|---|---|
+| `celgm_startup` | 29.3 um x 23.2 um | 0, 0 | match | 42 fF |
+| `celgm_ota` | 64.6 um x 56.9 um | 0, 0 | match | 243 fF |
+| `celgm_bank` | 74.1 um x 190.1 um | 0, 0 | match | 977 fF |
+| `celgm_core` | 109.5 um x 220.9 um | 0, 0 | match | 978 fF |
