@@ -145,7 +145,8 @@ by `scripts/plots.py` from that CI run's folders, and the datasheet's tables by 
 
 The Python package `model/` (NumPy only) writes the core, the client's gm·R, the copies, mismatch and noise in EKV
 terms. Its parameters come from block runs that the `model` bench makes at the same corner and at -40, 27 and
-125 °C: device sweeps, the product resistor, and the extracted core with its OTA and start-up. The bench then runs
+125 °C: device sweeps, the product resistor, and the extracted core with its OTA, start-up and bank, which gives
+the core's current and the bank's copy of it. The bench then runs
 the whole IP's `gmr` deck at that corner and prints the model's error. Records too long for CI on the transistors
 (gm·R over temperature in 5 °C steps, the supply sweep, 1,000 mismatch samples) come from the model and are
 written beside each run.
@@ -162,7 +163,7 @@ On a fresh machine, these two commands do all of the set-up:
 | Command | What it does |
 |---|---|
 | `make setup results` | installs the Python packages, builds the decoder and the layouts, runs every bench at typical and 27 °C side by side and prints the table of figures (2 min 45 s on 8 cores in a clean clone) |
-| `make setup check` | installs the Python packages, builds, runs the project's pytest tests and Magic's DRC, and then `signoff run` on every configuration in `signoff/` |
+| `make setup check` | installs the Python packages, builds, runs the project's pytest tests and Magic's DRC, and then `signoff run` on every configuration in `signoff/`, side by side |
 
 Other targets, none of them in CI:
 
