@@ -11,8 +11,8 @@
 .include loads.inc
 .param vdd=1.2 vtesti=0.65 client_step=0
 * The client pair's tail floats while tail_i1 is read at TESTI, and its return to the pin stalled
-* the time step at slow; a 1 TOhm shunt on every node (1 pA a volt) keeps it solvable.
-.options method=gear reltol=1e-4 abstol=1e-13 rshunt=1e12
+* the time step at slow; a 100 GOhm shunt on every node (10 pA a volt) keeps it solvable.
+.options method=gear reltol=1e-4 abstol=1e-13 rshunt=1e11
 
 * SUPPLY, 0 TO VDD IN 10 US THROUGH 1 OHM
 Vsupply supply 0 pwl(0 0 10u {vdd})
