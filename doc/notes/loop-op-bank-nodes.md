@@ -13,3 +13,7 @@ existing ones in `bench/loop.sp`. In a copy of the run folder the operating poin
 phase margin read 62.4 degrees. A nodeset on nr alone was not enough, and ngspice fell back to a transient
 operating point. The benches `noise` and `mismatch` run `op` at typical and found their operating point, but the
 same nodesets (with the `xdut.` prefix) would guard them too.
+
+With the new core merged, those bank nodesets sent the loop deck's .op to the core's zero state at slow, −40 C
+(sign-off run), while without them both slow, −40 C (50.9 deg) and fast, −40 C (50.5 deg) found the running state
+(scratch reruns of the sign-off decks). The loop deck therefore sets only VP, A and B again.
