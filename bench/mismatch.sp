@@ -11,7 +11,8 @@
 .include loads.inc
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 .param vdd=1.2 vtesti=0.65 client_step=0
-.options method=gear reltol=1e-4
+* Straight to gmin stepping, because the direct Newton iteration rarely converges here and costs the most time
+.options method=gear reltol=1e-4 noopiter
 
 * SUPPLY AND CONTROLS AT THEIR OPERATING LEVELS
 Vsupply supply 0 {vdd}

@@ -10,7 +10,8 @@
 .include ../build/spice/celgm_decode.spice
 .include loads.inc
 .param vdd=1.2 vtesti=0.65 client_step=0
-.options itl1=2000
+* The direct Newton iteration never converges from the node-set guess; gmin stepping does, at a quarter of the time
+.options itl1=2000 noopiter
 
 * SUPPLY THROUGH 1 OHM, CONTROLS THROUGH 1 KOHM
 Vsupply supply 0 {vdd}
