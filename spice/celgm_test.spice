@@ -49,7 +49,7 @@ Xrepp da rep_n testi vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=5.12p ad=5.12p ps=34.
 * drain A, so while codes 7 and 8 are read both drains sit at TESTI and move together,
 * and the pair splits its tail as the modulator's pairs do with their drains held.
 Xdumpa da dump_n vdd vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 25 mV drop at 10 uA, short to cut in PD
-Xfollow vdd vss da db db lev active active_n celgm_follow
+Xfollow vdd vss da db db lev keep keep_n celgm_follow
 
 * POLARITY
 Xfwdan ga fwd vgt vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; no DC current, small
@@ -83,8 +83,8 @@ Xnd nf nf vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ;
 Xnm1 pg nf nsw vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; three copies, 3 I_core / 8
 Xnm2 pg nf nsw vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xnm3 pg nf nsw vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xnsw nsw active vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; idle cut, a few mV at 14 uA
-Xpgoff pg active vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; idle: gate line to vdd
+Xnsw nsw keep vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; idle cut, a few mV at 14 uA
+Xpgoff pg keep vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; idle: gate line to vdd
 Xpg1 pg pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; diode, three fingers at the old feed's density
 Xpg2 pg pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Xpg3 pg pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -103,19 +103,43 @@ Xfeed12 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.6
 Xservo vdd vss lev s7 target vgt late late_n celgm_servo
 
 * SINK HOLD
-* While idle, s7 and s8 sink from vdd through source followers near their working levels, so
-* their cascodes and bottom units stay saturated and take little charge from vc or vnb as the
-* block switches. On waking, the hold lets go and the servo starts only after a delay, when
-* the feed has come up, so the drains of s7 and s8 come down from above to their working levels.
-* Entering idle, the hold engages within nanoseconds.
-Xholdt holdtop late_n s7 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; vdd less one V_GS at 20 uA, 0.47 to 0.86 V
-Xholds holdtop late_n s8 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* While idle, s7 and s8 sink from vdd through source followers, so their cascodes and bottom
+* units stay saturated and take little charge from vc or vnb. The followers' gates move over
+* about a microsecond both ways, because a fast step on the drains of s7 and s8 reaches every
+* output through vc and vnb. On waking, the hold lets go only after the servo has started. On
+* idling, it engages at once while the feed and the servo linger for about a microsecond,
+* and the falling target walks the tail down onto the followers.
+Xholdt holdtop hold s7 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; vdd less one V_GS at 20 uA, 0.47 to 0.86 V
+Xholds holdtop hold s8 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xholdg holdtop hold vgt vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; floor for vgt, so the lingering servo pulls on it and not on s8
 Xholdcut holdtop run_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; cut in power-down, where the sinks' leakage would pass
+Xholdr release hold vss rhigh w=0.5u l=150u   ; 490 kOhm with 0.5 pF, 10 to 90% in 0.5 us
+Xholdc hold vss cap_cmim w=18u l=18u   ; 0.5 pF
+
+* HOLD RELEASE
+* The hold lets go while the block is active and the servo runs, a NAND of active and late.
+Xrelpa release active vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; minimum gate, it drives the hold's RC
+Xrelpb release late vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xrelna release active relmid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xrelnb relmid late vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* LINGER
+* keep rises with active and falls about a microsecond after it, so the feed, the servo and
+* the amplifiers' bias stay on while the hold engages.
+Xstayon stay active_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; charges in a few ns
+Xstayr1 stay staymid vss rhigh w=0.5u l=150u   ; 980 kOhm with 2 pF into active, about 1.3 us to the inverter's threshold
+Xstayr2 staymid active vss rhigh w=0.5u l=150u
+Xstayc stay vss cap_cmim w=36u l=36u   ; 2 pF
+Xkeepn1 keep_n stay vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum inverters, they drive a few gates
+Xkeepp1 keep_n stay vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xkeepn2 keep keep_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xkeepp2 keep keep_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * START DELAY
-Xdelayr active delay vss rhigh w=0.5u l=150u   ; 490 kOhm with 1 pF, 0.3 to 0.6 us
+* late rises 0.3 to 0.6 us after keep and falls with it.
+Xdelayr keep delay vss rhigh w=0.5u l=150u   ; 490 kOhm with 1 pF, 0.3 to 0.6 us
 Xdelayc delay vss cap_cmim w=26u l=26u   ; 1 pF
-Xdelayoff delay active_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; clears in a few ns
+Xdelayoff delay keep_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; clears in a few ns
 Xlaten1 late_n delay vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum inverters, they drive a few gates
 Xlatep1 late_n delay vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xlaten2 late late_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -146,7 +170,7 @@ Xtargetc target vss cap_cmim w=36u l=36u   ; 2 pF with the divider's 320 kOhm
 * AMPLIFIER BIAS
 * A resistor from the supply, not a VP copy, because switching VP fingers on and off
 * moves VP and with it every output.
-Xbiascut biastop active_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; cut while idle, a few mV at 5 uA
+Xbiascut biastop keep_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; cut while idle, a few mV at 5 uA
 Xbiasr1 biastop biasmid vss rhigh w=0.5u l=20u   ; 130 kOhm in all, about 5 uA at typical
 Xbiasr2 biasmid lev vss rhigh w=0.5u l=20u
 Xlevel lev lev vss vss sg13_lv_nmos w=0.75u l=1u as=0.255p ad=0.255p ps=2.18u pd=2.18u   ; as the follower's tail
@@ -164,4 +188,7 @@ Cw_nf nf vss 3f
 Cw_pg pg vss 5f
 Cw_late late vss 3f
 Cw_late_n late_n vss 3f
+Cw_keep keep vss 3f
+Cw_keep_n keep_n vss 3f
+Cw_hold hold vss 3f
 .ends celgm_test

@@ -68,3 +68,62 @@ The hold costs 40 uA outside codes 7 to 9, which the idle scheme had saved: the 
 typical (190 uA before) and 1.00 uA in power-down at fast, 125 C. In codes 1 to 6 the held s8 now sits above
 TESTI, so the leakage of the open `ref` switch flows out of TESTI instead of into it. The `testi` bench at fast,
 125 C with TESTI at 0.5 V moved from 0.57% to 0.86% (limit 2%).
+
+## Gradual hold after the merge of the new core and bank
+
+With the new core and bank the same scheme gave `gmr.pin_shift_pct` of 0.179% at slow, -40 C, 0.148% at
+typical, -40 C and 0.125% at fast, -40 C. Both edges were abrupt at the sinks. On waking, the feed lifted vgt and
+s8 from the held level to near vdd in about 200 ns while the servo waited for `late`. On idling, the feed and the
+servo stopped at once and the followers took s7 and s8 down to vdd less one V_GS within 50 ns. The outputs follow
+the slope of s8's drain (through the cascode line vc), and a net move of s8 of 0.3 V inside one 100 ns window costs
+about 0.11%.
+
+We changed the idle edge as follows:
+
+- `keep` rises with `active` and falls about 1.3 us after it (980 kOhm and 2 pF discharged into `active`, then two
+  inverters). The feed cut, the amplifier bias, the drain B follower and the start delay run on `keep`, so the
+  feed and the servo linger after code 9 is left. `late` still rises 0.3 to 0.6 us after waking.
+- The followers' gates sit on `hold`, a NAND of `active` and `late` through 490 kOhm and 0.5 pF. The hold lets go
+  over about 0.5 us once the servo runs and engages over the same time as soon as `active` falls.
+- While the servo lingers its target falls with the cut divider, so the servo walks the tail down onto the
+  followers.
+- A third follower on `hold` is a floor for vgt, and the servo's shunt is limited to about twelve level diodes
+  (50 to 60 uA). Without them the lingering servo pulled vgt to 0.14 V and s8 to 0.25 V through the step string,
+  and both snapped back when `keep` fell (0.183% at fast, -40 C).
+
+The wake edge is unchanged, and it is now the worst one. In every cold run the outputs rise by 0.12 to 0.15% in
+the window 200 to 300 ns after code 7 is entered, where the feed lifts vgt and s8 before the servo starts.
+
+`gmr` bench (the slow and fast cold points are scratch runs of the same deck with more nodes saved):
+
+| Corner | Temperature | pin_shift_pct before | pin_shift_pct | Worst window |
+|---|---|---|---|---|
+| typ | 27 C | 0.081 | 0.084 | waking |
+| typ | -40 C | 0.148 | 0.148 | waking, 200 to 300 ns |
+| typ | 125 C | 0.063 | 0.061 | |
+| slow | -40 C | 0.179 | 0.098 | waking, 500 to 600 ns |
+| slow | 125 C | 0.087 | 0.053 | |
+| fast | -40 C | 0.125 | 0.136 | idling, first 100 ns |
+| fast | 125 C | 0.068 | 0.074 | |
+
+The 0.1% limit is still missed at typical and fast, -40 C. At fast, -40 C the idle edge also became worse: on
+leaving code 9 the step switch joins s8 (at TESTI) to vgb, 0.3 V higher, and the lingering servo now keeps vgb
+there for about 0.5 us, where before vgt fell back within 100 ns.
+
+Other rows at the points run: `testi_settle_us` 2.3 to 5.9, `tester_error_pct` -0.41 to -0.07, `pair_vds`
+0.330 to 0.332 V, `tail_v` 0.442 to 0.460 V, gm*R 1.221 to 1.250. In code 9 at slow, 125 C the servo still holds
+the tail at seven twelfths of drain A (0.590 V against 0.593 V), so the shunt limit is not reached. The `servo`
+bench gives 70.6 deg at fast, -40 C, and the `top` bench at typical gives 231.9 uA, startup 0 us and restart 0.49 us.
+
+Steps that did not hold:
+
+| Variant | slow, -40 C | fast, -40 C |
+|---|---|---|
+| linger and slow hold, no floor or limit | 0.098% | 0.183% (snap when `keep` falls) |
+| the same with the feed cut's gate on a 1 us RC | 5.6% (sinks collapse on waking) | not run |
+| two feed copies at once, the third ramped after `late` | 0.94% (s7 collapses on waking) | 0.115% |
+| 2 pF on s8 | 0.102% | 0.174% (servo margin 53 deg) |
+
+A wake edge that meets the limit needs vgt to reach its working level slowly while the servo already runs,
+for example a feed surplus that grows over a microsecond after the servo has started, with the hold released
+only after that.
