@@ -101,7 +101,7 @@ the window 200 to 300 ns after code 7 is entered, where the feed lifts vgt and s
 | typ | 27 C | 0.081 | 0.084 | waking |
 | typ | -40 C | 0.148 | 0.148 | waking, 200 to 300 ns |
 | typ | 125 C | 0.063 | 0.061 | |
-| slow | -40 C | 0.179 | 0.098 | waking, 500 to 600 ns |
+| slow | -40 C | 0.179 | 0.098 | waking, 200 to 300 ns |
 | slow | 125 C | 0.087 | 0.053 | |
 | fast | -40 C | 0.125 | 0.136 | idling, first 100 ns |
 | fast | 125 C | 0.068 | 0.074 | |
