@@ -22,7 +22,7 @@ Xml2 gate d1 vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * SHUNT
 Xms out gate limit vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; near the load's V_GS at 10 uA
-* The shunt's current is limited to about twelve times the level diode's, 50 to 60 uA, so that
+* The shunt's current is limited to about twelve times the level diode's, 60 uA at typical, so that
 * a servo driven to its rail while the sink hold carries the tail cannot drag vgt and s8 down.
 Xmlimit limit lev vss vss sg13_lv_nmos w=9u l=1u as=3.06p ad=3.06p ps=19.68u pd=19.68u   ; twelve level diodes, in triode below 30 uA
 

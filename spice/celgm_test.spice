@@ -105,9 +105,9 @@ Xservo vdd vss lev s7 target vgt late late_n celgm_servo
 * SINK HOLD
 * While idle, s7 and s8 sink from vdd through source followers, so their cascodes and bottom
 * units stay saturated and take little charge from vc or vnb. The followers' gates move over
-* about a microsecond both ways, because a fast step on the drains of s7 and s8 reaches every
+* about half a microsecond both ways, because a fast step on the drains of s7 and s8 reaches every
 * output through vc and vnb. On waking, the hold lets go only after the servo has started. On
-* idling, it engages at once while the feed and the servo linger for about a microsecond,
+* idling, it starts to engage at once while the feed and the servo linger for about 1.3 us,
 * and the falling target walks the tail down onto the followers.
 Xholdt holdtop hold s7 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; vdd less one V_GS at 20 uA, 0.47 to 0.86 V
 Xholds holdtop hold s8 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -88,7 +88,7 @@ We changed the idle edge as follows:
 - While the servo lingers its target falls with the cut divider, so the servo walks the tail down onto the
   followers.
 - A third follower on `hold` is a floor for vgt, and the servo's shunt is limited to about twelve level diodes
-  (50 to 60 uA). Without them the lingering servo pulled vgt to 0.14 V and s8 to 0.25 V through the step string,
+  (about 60 uA at typical). Without them the lingering servo pulled vgt to 0.14 V and s8 to 0.25 V through the step string,
   and both snapped back when `keep` fell (0.183% at fast, -40 C).
 
 The wake edge is unchanged, and it is now the worst one. In every cold run the outputs rise by 0.12 to 0.15% in
