@@ -113,7 +113,8 @@ there for about 0.5 us, where before vgt fell back within 100 ns.
 Other rows at the points run: `testi_settle_us` 2.3 to 5.9, `tester_error_pct` -0.41 to -0.07, `pair_vds`
 0.330 to 0.332 V, `tail_v` 0.442 to 0.460 V, gm*R 1.221 to 1.250. In code 9 at slow, 125 C the servo still holds
 the tail at seven twelfths of drain A (0.590 V against 0.593 V), so the shunt limit is not reached. The `servo`
-bench gives 70.6 deg at fast, -40 C, and the `top` bench at typical gives 231.9 uA, startup 0 us and restart 0.49 us.
+bench gives 70.6 deg at fast, -40 C. The `top` bench gives 231.9 uA at typical (startup 0 us, restart 0.49 us)
+and 1.54 uA in power-down at fast, 125 C (1.51 uA before, restart 0.55 us).
 
 Steps that did not hold:
 
