@@ -88,13 +88,14 @@ We changed the idle edge as follows:
 - While the servo lingers its target falls with the cut divider, so the servo walks the tail down onto the
   followers.
 - A third follower on `hold` is a floor for vgt, and the servo's shunt is limited to about twelve level diodes
-  (about 60 uA at typical). Without them the lingering servo pulled vgt to 0.14 V and s8 to 0.25 V through the step string,
-  and both snapped back when `keep` fell (0.183% at fast, -40 C).
+  (about 60 uA at typical). Without them the lingering servo pulled vgt to 0.14 V and s8 to 0.25 V through the
+  step string, and both snapped back when `keep` fell (0.183% at fast, -40 C).
 
-The wake edge is unchanged, and it is now the worst one. In every cold run the outputs rise by 0.12 to 0.15% in
-the window 200 to 300 ns after code 7 is entered, where the feed lifts vgt and s8 before the servo starts.
+The wake edge is unchanged, and it is now the worst one. At typical and fast, -40 C the outputs rise by 0.12 to
+0.15% in the window 200 to 300 ns after code 7 is entered, where the feed lifts vgt and s8 before the servo starts.
 
-`gmr` bench (the slow and fast cold points are scratch runs of the same deck with more nodes saved):
+`gmr` bench. The three cold points are scratch runs of the same deck with more nodes saved, and the figures
+before the change at the other points come from the sign-off run of the merge:
 
 | Corner | Temperature | pin_shift_pct before | pin_shift_pct | Worst window |
 |---|---|---|---|---|
