@@ -94,8 +94,9 @@ We changed the idle edge as follows:
 The wake edge is unchanged, and it is now the worst one. At typical and fast, -40 C the outputs rise by 0.12 to
 0.15% in the window 200 to 300 ns after code 7 is entered, where the feed lifts vgt and s8 before the servo starts.
 
-`gmr` bench. The three cold points are scratch runs of the same deck with more nodes saved, and the figures
-before the change at the other points come from the sign-off run of the merge:
+`gmr` bench. The slow and fast cold points after the change and the typical cold point before it are scratch
+runs of the same deck with more nodes saved. The figures before the change at 27 and 125 C come from the
+sign-off run of the merge:
 
 | Corner | Temperature | pin_shift_pct before | pin_shift_pct | Worst window |
 |---|---|---|---|---|
