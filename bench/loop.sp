@@ -39,7 +39,8 @@ Cw_vp vp vss 20f
 Vprobe vp vpo dc 0 ac 0
 Iprobe vss vpo dc 0 ac 0
 
-.nodeset v(vp)={vdd-0.67} v(vpo)={vdd-0.67} v(a)=0.45 v(b)=0.45
+* The bank has a state with its reference off, so its nodes are set too, lower as the supply and the thresholds rise
+.nodeset v(vp)={vdd-0.67} v(vpo)={vdd-0.67} v(a)=0.45 v(b)=0.45 v(xbank.nr)={0.27+0.75*(1.32-vdd)} v(xbank.vnb)={0.27+0.75*(1.32-vdd)} v(xbank.vc)={0.42+0.75*(1.32-vdd)}
 .control
 alter vclient_a acmag=0
 alter vclient_b acmag=0

@@ -10,7 +10,7 @@
 .include ../build/spice/celgm_decode.spice
 .include loads.inc
 .param vdd=1.2 vtesti=0.65 client_step=0
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 abstol=1e-13
 
 * SUPPLY, 0 TO VDD IN 10 US THROUGH 1 OHM
 Vsupply supply 0 pwl(0 0 10u {vdd})

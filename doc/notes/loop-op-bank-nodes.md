@@ -17,3 +17,8 @@ same nodesets (with the `xdut.` prefix) would guard them too.
 With the new core merged, those bank nodesets sent the loop deck's .op to the core's zero state at slow, −40 C
 (sign-off run), while without them both slow, −40 C (50.9 deg) and fast, −40 C (50.5 deg) found the running state
 (scratch reruns of the sign-off decks). The loop deck therefore sets only VP, A and B again.
+
+After the test block's sink hold was merged, slow, −40 C fell to the zero state again without them (CI run of
+5dbd27a). Node sets that follow the supply, 0.27 V on nr and vnb and 0.42 V on vc at 1.32 V, rising by 0.75 V
+a volt as the supply falls, found the running state at slow, fast and typical, −40 C and slow, 125 C (50.9, 50.5,
+51.2 and 55.1 deg, scratch reruns of the CI decks).
