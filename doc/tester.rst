@@ -11,8 +11,8 @@ two codes. R_t is made of the same rppd unit as the product's resistance R, with
 and neither the absolute resistance nor the absolute current has to be known. The same pad reads each of the six
 outputs in codes 1 to 6.
 
-The figures here come from the CI sign-off run of commit 106ba20 on a clean clone, with the core, OTA, start-up
-and bank extracted (capacitance only) and the test block, the follower and the decoder's cells from their
+The figures here come from the CI sign-off run of commit 7aaa8dc on a clean clone, with the core, OTA, start-up
+and bank extracted (capacitance only) and the test block, the servo, the follower and the decoder's cells from their
 schematics. The drift over temperature and supply that the limits allow for comes from the model.
 
 Set-up
@@ -52,12 +52,12 @@ Sequence
 2. For each code in the order 7, 8, 9 and then 1 to 6: set TSEL, wait, and average TESTI's current over at
    least 2 µs. The wait is 10 µs after entering code 7, because the test block wakes there and its servo brings
    the replica pair's tail to its level over a few microseconds, and 2 µs after every other change of code. In
-   the ``gmr`` bench TESTI's current settles within 0.01% of its final value in SETTLE_US µs or less after
-   each change of code (code 7 sets the figure), at every corner and temperature end.
+   the ``gmr`` bench TESTI's current settles within 0.01% of its final value in 5.9 µs or less after
+   each change of code (code 7 sets the figure, at fast, −40 °C), at every corner and temperature end.
 3. Compute gm·R = 22·(I7 − I8)/I9 and compare it and each current with the limits below.
 4. Assert PD and read the supply current after 20 µs.
 
-I7 − I8 is about a tenth of I7 (1.13 µA of 10.6 µA at typical), so a current error that differs between codes 7 and 8 counts ten
+I7 − I8 is about a tenth of I7 (1.11 µA of 11.1 µA at typical), so a current error that differs between codes 7 and 8 counts ten
 times in gm·R. An error of 1 nA in I7 alone moves gm·R by about 0.09%. I7 and I8 must therefore be read on the
 same range, and the meter's resolution should be 0.1 nA or better.
 
@@ -77,7 +77,7 @@ Limits
 ------
 
 A part must meet these at 27 °C and 1.20 V. The gm·R limits leave room for the part's own drift over temperature
-and supply and for the tester's error, so that a part inside them stays within ±6% of the typical 1.2304 at every
+and supply and for the tester's error, so that a part inside them stays within ±6% of the typical 1.2252 at every
 temperature and supply. The drift is taken from the model's records at the three corners, and the tester's error
 from the table above.
 

@@ -7,11 +7,12 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-WHOLE_IP = "transistors: extracted core, OTA, start-up, bank; schematic test block and follower"
+WHOLE_IP = "transistors: extracted core, OTA, start-up, bank; schematic test block, servo and follower"
 SOURCES = {
     "top": WHOLE_IP, "gmr": WHOLE_IP, "testi": WHOLE_IP, "mismatch": WHOLE_IP, "noise": WHOLE_IP,
     "loop": WHOLE_IP, "linereg": WHOLE_IP, "compliance": WHOLE_IP,
     "follow": "transistors: schematic follower",
+    "servo": "transistors: schematic servo and its feed",
     "rnoise": "one rppd unit",
     "model": "model against the gmr deck",
     "logic": "RTL in Icarus",

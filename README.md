@@ -34,7 +34,7 @@ finger. The loop is compensated by 1.9 pF from VP to B with a 65 kΩ nulling res
 replica device, the transconductor that the modulator is built from, is five 1.5/1 µm units at 10 µA, a fifth
 of M1's inversion coefficient, which holds gm·R within about −0.5 and +1.6% of typical over the corners. R is
 eleven units of R_S's rppd, so gm·R is 1.22 at typical. An injection start-up pulls current into M1 until the
-core runs, and then draws about 0.8 µA.
+core runs, and then draws only its sense current.
 
 The bank copies the core through a PMOS feed into its own low-voltage cascode reference. Its sinks are four
 10/4 µm units each near gm/ID 15, drawn about one common centroid, and they keep 1% of their current down to
@@ -43,7 +43,8 @@ replica pair, the step resistor R_t = R/22 and the transmission gates that steer
 7 to 9 it wakes: a local mirror feeds the pair's gate bias, a servo holds the pair's tail at seven twelfths of
 drain A, and a follower holds drain B at drain A. Outside those codes the test block is idle, and its two bank
 sinks are held in saturation so that the other outputs do not move when it wakes. The decoder is synthesised
-to the kit's standard cells and simulated as their transistors.
+to the kit's standard cells and simulated as their transistors. The figures in this section come from the CI run
+named under Results (extracted core, OTA, start-up and bank), and the spread of gm·R from `make scan`.
 
 The sizing of the core is in `doc/core_sizing.rst`, the review of the plan in `doc/design_review.rst`,
 the crossed corners in `doc/crossed_corners.md`, and each design failure met on the way in `doc/notes/`.
@@ -74,39 +75,44 @@ on entering code 7, so the first reading waits longer than the others (`doc/test
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 106ba20, in which `signoff run signoff/celgm.toml`
-ended SIGNOFF OPEN with only `replica_saturation` open. The core, OTA, start-up and bank are simulated from their
-extracted layouts (capacitance only), and the test block, the follower and the decoder's cells from their
-schematics. Where a row is judged at several corners, the figure is the worst one and the corner is named.
+The figures below come from the clean-clone CI run of commit 7aaa8dc, in which `signoff run signoff/celgm.toml`
+ended SIGNOFF OPEN with only `pin_shift` open. The core, OTA, start-up and bank are simulated from their
+extracted layouts (capacitance only), and the test block, the servo, the follower and the decoder's cells from
+their schematics. Where a row is judged at several corners, the figure is the worst one and the corner is named.
 The datasheet (`doc/datasheet.rst`) has every row with its run, the errors before trim, the outputs' compliance
 and the model; the tester procedure is `doc/tester.rst`.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| gm·R at typical | 1.10 to 1.30 | 1.2304 | `gmr` |
-| gm·R over corners, both temperature ends | within 6% of typical (stretch 4%) | 1.2230 (fast, −40 °C, −0.61%) to 1.2431 (slow, 125 °C, +1.03%) | `gmr` |
-| model gm·R against the transistors | ±1.5% | −0.48% (fast, 125 °C) to +0.73% (slow, 125 °C) | `model` |
-| V(A) − V(B) (project) | ±3 mV | 1.60 mV (slow, 125 °C) | `gmr` |
-| tester's read against the client (project) | ±1% | −0.29% (slow, 125 °C) | `gmr` |
-| replica tail voltage (project) | 0.38 V | 0.384 V (fast, −40 °C) | `gmr` |
-| replica drain A's V_DS (project) | 0.3 V | 0.287 V (typical, 125 °C), not met | `gmr` |
-| worst output against 20 µA | 2% | 0.75% | `top` |
-| worst output against the mean of six | 1% | 0.19% (fast) | `top` |
-| start-up after the supply passes 1.08 V | 2 µs | 0 µs at every corner (settled before t0); smallest final current 18.0 µA (slow) | `top` |
-| restart after power-down release (project) | 2 µs | 0.63 µs (fast) | `top` |
-| supply current, outputs included | 400 µA | 254 µA | `top` |
-| power-down supply current, fast corner | 2 µA | 0.84 µA | `top` |
-| σ(ΔI/I), `tail_i1` against `dac_q` | 1.5% | 0.98% (30 samples) | `mismatch` |
-| σ(gm·R)/gm·R before trim (project, stretch) | 1% | 1.67% (30 samples), not met | `mismatch` |
-| output noise at 1 MHz | 10 pA/√Hz | 9.43 pA/√Hz | `noise` |
-| TESTI against the selected output | 2% | 0.75% (fast, TESTI at 0.5 V) | `testi` |
-| OTA loop phase margin | 45° | 69° (fast, 125 °C) | `loop` |
-| follower loop phase margin (project) | 45° | 59° (fast, −40 °C) | `follow` |
-| output compliance, within 1% of the current at 0.6 V (project) | 0.45 V | 0.434 V (slow, 125 °C) | `compliance` |
-| lowest modulator input common mode (project) | 0.9 V | 0.863 V (slow, 125 °C) | `compliance` |
-| line regulation (stretch) | 1% | 0.45% (fast) | `linereg` |
+| gm·R at typical | 1.10 to 1.30 | 1.2252 | `gmr` |
+| gm·R over corners, both temperature ends | within 6% of typical (stretch 4%) | 1.2213 (fast, −40 °C, −0.32%) to 1.2499 (slow, 125 °C, +2.02%) | `gmr` |
+| model gm·R against the transistors | ±1.5% | −0.62% (typical, −40 °C) to +0.05% | `model` |
+| client's gm from the step against its `.ac` gm (project) | ±0.1% | −0.005% (typical) | `gmr` |
+| V(A) − V(B) (project) | ±3 mV | 1.10 mV (slow, 125 °C) | `gmr` |
+| tester's read against the client (project) | ±1% | −0.41% (typical, 125 °C) | `gmr` |
+| replica tail voltage (project) | 0.38 V | 0.442 V (slow, 125 °C) | `gmr` |
+| replica drain A's V_DS (project) | 0.3 V | 0.330 V (typical, 125 °C) | `gmr` |
+| outputs' move while the test block wakes or idles (project) | 0.1% | 0.148% (typical, −40 °C), not met | `gmr` |
+| worst output against 20 µA | 2% | 0.16% | `top` |
+| worst output against the mean of six, both temperature ends | 1% | 0.28% (slow, 125 °C) | `top` |
+| start-up after the supply passes 1.08 V, both temperature ends | 2 µs | 0 µs at every corner (settled before t0); smallest final current 12.9 µA (fast, −40 °C) | `top` |
+| restart after power-down release (project) | 2 µs | 0.83 µs (slow) | `top` |
+| supply current, outputs included | 400 µA | 232 µA | `top` |
+| power-down supply current, fast corner | 2 µA | 1.54 µA | `top` |
+| σ(ΔI/I), `tail_i1` against `dac_q` | 1.5% | 0.58% (30 samples) | `mismatch` |
+| σ(gm·R)/gm·R before trim (project) | 1% | 0.71% (30 samples); model 0.82% (1,000 samples) | `mismatch`, `model` |
+| output noise at 1 MHz | 10 pA/√Hz | 6.64 pA/√Hz | `noise` |
+| largest output noise from 0.1 to 10 MHz (project) | 10 pA/√Hz | 8.93 pA/√Hz | `noise` |
+| TESTI against the selected output, both temperature ends | 2% | 0.96% (slow, 125 °C, TESTI at 0.8 V) | `testi` |
+| OTA loop phase margin | 45° | 50.5° (fast, −40 °C) | `loop` |
+| follower loop phase margin (project) | 45° | 58.2° (fast, 125 °C) | `follow` |
+| tail servo loop phase margin (project) | 45° | 70.4° (fast, 125 °C) | `servo` |
+| output compliance, within 1% of the current at 0.6 V (project) | 0.45 V | 0.317 V (slow, 125 °C) | `compliance` |
+| compliance margin under the next stage's pin voltage (project) | 20 mV | 38.5 mV (slow, 125 °C, the DAC outputs) | `compliance` |
+| lowest modulator input common mode (project) | 0.9 V | 0.746 V (slow, 125 °C) | `compliance` |
+| line regulation (stretch) | 1% | 0.38% (fast) | `linereg` |
 | decoder bench and reset test, failures | 0 | 0 (2,338 vectors, 1,024 changes of code; the gate netlist also 0) | `logic` |
-| decoder setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 2.73 ns and 5.47 ns | `flow` |
+| decoder setup and hold slack, slow and fast Liberty, 5% derate | 0 ns | 2.61 ns and 5.50 ns | `flow` |
 | decoder detailed-route violations | 0 | 0 | `flow` |
 
 Each drawn block also has a configuration of its own, `signoff/celgm_BLOCK.toml`, with zero DRC errors in the
@@ -126,7 +132,7 @@ caught, each by the row that it moves:
 |---|---|
 | start-up pull-down drawn at 1 µm instead of 10 µm | the start-up block's injector row |
 | bank dummies wired to their neighbour's drain | the bank's LVS |
-| R_S of nine rppd units instead of ten, in schematic and layout | `gmr_typical` (1.376 against at most 1.30) |
+| R_S of nine rppd units instead of ten, in schematic and layout | `gmr_typical` |
 | the reverse step decoded on code 9 instead of 8 | `logic_bench` (1,040 failures) |
 
 The open rows are listed in `signoff/pending`, which CI prints. The `shares` bench, which `make results` runs
@@ -162,7 +168,7 @@ On a fresh machine, these two commands do all of the set-up:
 
 | Command | What it does |
 |---|---|
-| `make setup results` | installs the Python packages, builds the decoder and the layouts, runs every bench at typical and 27 °C side by side and prints the table of figures (2 min 45 s on 8 cores in a clean clone) |
+| `make setup results` | installs the Python packages, builds the decoder and the layouts, runs every bench at typical and 27 °C side by side and prints the table of figures (3 min 35 s and 22.6 CPU-minutes on 8 cores, in the clean clone of the CI run of commit 7aaa8dc with the build already made) |
 | `make setup check` | installs the Python packages, builds, runs the project's pytest tests and Magic's DRC, and then `signoff run` on every configuration in `signoff/`, side by side |
 
 Other targets, none of them in CI:
@@ -179,8 +185,10 @@ Other targets, none of them in CI:
 | `make plots`, `make datasheet-tables` | the plots and generated tables of `doc/` from a finished sign-off run |
 
 CI runs `.ci/run`, which checks the tools, runs `make setup`, `make all` and `make check`, and prints
-`signoff/pending`. Its last run on a clean clone with an empty HOME took 9.5 min on 8 cores, of which 9.2 min for
-the check: pytest, Magic's DRC and the five `signoff run`s.
+`signoff/pending`. Its last run, of commit 7aaa8dc on a clean clone with an empty HOME, took 14.6 min on 8 cores,
+of which 14.0 min for the check: pytest, Magic's DRC and the five `signoff run`s side by side (86 CPU-minutes).
+The benches' time and what cut it are in `doc/notes/bench-run-time.md`; `make results` is still over its
+two-minute aim.
 
 ## Layout of the project
 
