@@ -83,9 +83,10 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
      - With drain A read at TESTI near 0.65 V and no on-chip gate bias, the replica pair sits in triode,
        worst at the fast corner.
      - serious
-     - The pair's gates are biased on chip, one replica V_GS above a level diode that holds the tail
-       near 0.4 V. Codes 7 to 9 are read with TESTI at 0.8 V.
-     - ``gmr`` (TESTI at 0.8 V) at every corner
+     - The pair's gates are biased on chip; since DR22 a servo holds the tail at seven twelfths of drain A
+       in place of the level diode. Codes 7 to 9 are read with TESTI at 0.8 V.
+     - ``gmr`` (TESTI at 0.8 V) at every corner; own rows ``replica_saturation``, ``replica_tail_headroom``
+       and ``servo_stability``
    * - DR10
      - With the replica at M1's density the client read −4.1% at typical, 125 °C, −8.3% at ss, 1.32 V,
        low R, 125 °C, and +4.2% at fast, −40 °C, with the OTA still regulating.
@@ -122,7 +123,7 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
      - MP1 at 10/2 µm could not carry the hot current above the OTA's output floor, and a 2/2 µm
        start-up sense would lose to its pull-down.
      - serious
-     - MP1 and MP2 are four 10/2 µm fingers each; the bank's feed, its cascode bias, the test block's
+     - MP1 and MP2 are four 10/2 µm fingers each (eight 10/4 µm since DR21); the bank's feed, its cascode bias, the test block's
        feeds and the start-up sense are scaled with them (the sense to 8/2 µm).
      - ``gmr``, ``startup`` at every corner; the start-up block's own row; ``make crossed``
    * - DR16
