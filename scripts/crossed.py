@@ -212,6 +212,11 @@ def read_figures(output, bench, corner):
         return {}, lines[0]
 
 
+def project_relative(text, root=ROOT):
+    """The text with the project's own absolute path taken out, so the document names no machine path."""
+    return text.replace(f"{root}/", "")
+
+
 def simulate(tree, crossing, bench, out):
     folder = out / "runs" / crossing
     folder.mkdir(parents=True, exist_ok=True)
@@ -226,7 +231,7 @@ def simulate(tree, crossing, bench, out):
     figures, problem = read_figures(result.stdout, bench, crossing)
     if result.returncode and not problem:
         problem = f"signoff exited with {result.returncode}, see {folder / bench}.log"
-    return Run(crossing, bench, figures, problem)
+    return Run(crossing, bench, figures, project_relative(problem))
 
 
 # DOCUMENT

@@ -146,3 +146,9 @@ def test_copy_tree_takes_every_folder_and_fails_without_one(tmp_path):
     (root / "spice").rmdir()
     with pytest.raises(crossed.CrossedError):
         crossed.copy_tree(tree, root=root)
+
+
+def test_problem_names_no_machine_path(tmp_path):
+    text = f"Timestep too small; see {tmp_path}/build/crossed/runs/sf_1v08_125/top/run.log"
+    assert crossed.project_relative(text, root=tmp_path) == "Timestep too small; see build/crossed/runs/sf_1v08_125/top/run.log"
+    assert crossed.project_relative("no path here", root=tmp_path) == "no path here"
