@@ -200,7 +200,7 @@ def pin_shift_pct(time, currents, switches, window=SHIFT_WINDOW_S, span=SHIFT_SP
 
 
 def operating_voltage(voltage, load, output):
-    """Pin voltage on a falling sweep where the next stage's current first reaches the output's, interpolated."""
+    """Voltage on a falling sweep where the load's current first reaches the output's, interpolated."""
     k, share = first_rise(load - output)
     return float(voltage[k - 1] + share * (voltage[k] - voltage[k - 1]))
 
@@ -397,10 +397,10 @@ def bench_compliance(folder):
     # The client pair carries tail_i1's own current where the two cross on the sweep.
     gate_source = (column(table, "v_cmi") - column(table, "v_tail_i1"))[falling]
     try:
-        k, share = first_rise((column(table, "i_client") - column(table, "i_tail_i1"))[falling])
+        client_vgs = operating_voltage(gate_source, column(table, "i_client")[falling],
+                                       column(table, "i_tail_i1")[falling])
     except BenchError as error:
         raise BenchError(f"client current against tail_i1's: {error}") from None
-    client_vgs = gate_source[k - 1] + share * (gate_source[k] - gate_source[k - 1])
     say("client_vgs", client_vgs)
     say("vcmi_min", max(compliance[name] for name in TAIL_OUTPUTS) + client_vgs)
 
