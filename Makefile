@@ -21,10 +21,12 @@ KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 layout: $(LAYOUT_BLOCKS:%=build/gds/celgm_%.gds)
 .SECONDARY: $(LAYOUT_BLOCKS:%=build/gds/devices/celgm_%.gds)
 
+# The kit's PCell library writes its preprocessed modules into the temporary folder under fixed
+# names, so each block gets a folder of its own for parallel builds.
 build/gds/devices/celgm_%.gds: spice/celgm_%.spice scripts/pcells.py layout/netlist.py
 	@test -n "$(PDK_ROOT)" || { echo "Makefile: PDK_ROOT is not set" >&2; exit 1; }
-	mkdir -p $(@D)
-	$(KLAYOUT) -r scripts/pcells.py -rd spice=$< -rd out=$@
+	mkdir -p $(@D)/tmp_$*
+	TMPDIR=$(abspath $(@D)/tmp_$*) $(KLAYOUT) -r scripts/pcells.py -rd spice=$< -rd out=$@
 
 build/gds/celgm_%.gds: build/gds/devices/celgm_%.gds spice/celgm_%.spice layout/celgm_layout.py layout/netlist.py
 	$(PYTHON) layout/celgm_layout.py $* --out $@
