@@ -53,6 +53,7 @@ class Parameters:
     core_current: float  # A, one branch of the core in its fixture
     copy_gain: float  # a bank output's current over the core's branch, in the same fixture
     supply_slope: float  # 1/V, d ln I / d VDD of the core in its fixture
+    drain_slope: float  # 1/V, d ln I / d V_os of the core in its fixture, V_os at the OTA's input
 
 
 # CORE
@@ -176,7 +177,8 @@ def gm_over_id(p, device, current, units=1):
 
 
 def mismatch_terms(p, pelgrom):
-    """Sigma of each mismatch source, by name: 'offset' entries in V, 'ratio' and 'copy' relative."""
+    """Sigma of each mismatch source, by name: 'offset' entries in V at the core's gates, 'drain'
+    entries in V at the OTA's input, 'ratio' and 'copy' relative."""
     current = p.core_current
     ota_current = current / 10  # 2 uA a side, the tail at a fifth of M1's density
     m1 = 1 / gm_over_id(p, p.unit, current, M1_UNITS)
@@ -188,8 +190,8 @@ def mismatch_terms(p, pelgrom):
     return {
         "offset M1": np.hypot(pelgrom.nmos_vt, m1 * pelgrom.nmos_beta) / np.sqrt(M1_UNITS * UNIT_AREA_UM2),
         "offset M2": np.hypot(pelgrom.nmos_vt, m2 * pelgrom.nmos_beta) / np.sqrt(M2_UNITS * UNIT_AREA_UM2),
-        "offset OTA input": np.sqrt(2) * pelgrom.nmos_vt / np.sqrt(OTA_INPUT_AREA_UM2),
-        "offset OTA load": np.sqrt(2) * pelgrom.pmos_vt / np.sqrt(OTA_LOAD_AREA_UM2) * load_gm / input_gm,
+        "drain OTA input": np.sqrt(2) * pelgrom.nmos_vt / np.sqrt(OTA_INPUT_AREA_UM2),
+        "drain OTA load": np.sqrt(2) * pelgrom.pmos_vt / np.sqrt(OTA_LOAD_AREA_UM2) * load_gm / input_gm,
         "ratio MP1 to MP2": np.sqrt(2) * device_sigma(pelgrom.pmos_vt, pelgrom.pmos_beta, MP_AREA_UM2, pmos),
         "copy feed": np.sqrt(1.5) * device_sigma(pelgrom.pmos_vt, pelgrom.pmos_beta, MP_AREA_UM2, pmos),
         "copy sink": np.sqrt(2) * device_sigma(pelgrom.nmos_vt, pelgrom.nmos_beta, SINK_AREA_UM2, sink),
@@ -202,9 +204,13 @@ def output_mismatch(p, pelgrom):
     return np.sqrt(2) * device_sigma(pelgrom.nmos_vt, pelgrom.nmos_beta, SINK_AREA_UM2, sink)
 
 
-def tail_current(p, offset=0.0, ratio=1.0, copy=1.0):
-    """The client's tail: the core's branch current (mean of both branches) times the bank's copy error."""
-    branch = core_current(p, offset, ratio)
+def tail_current(p, offset=0.0, ratio=1.0, copy=1.0, drain=0.0):
+    """The client's tail: the core's branch current (mean of both branches) times the bank's copy error.
+
+    The OTA's input offset only sets V(B) - V(A), which moves the current through the drains'
+    conductance, so it enters by the fixture's slope and not as an offset at the core's gates.
+    """
+    branch = core_current(p, offset, ratio) * (1 + p.drain_slope * drain)
     return branch * (1 + ratio) / 2 * copy
 
 
@@ -217,10 +223,11 @@ def gmr_samples(p, pelgrom, count, seed):
     values = np.empty(count)
     for index, draw in enumerate(draws):
         sample = dict(zip(names, draw * np.array([terms[name] for name in names])))
-        offset = sample["offset M1"] - sample["offset M2"] + sample["offset OTA input"] + sample["offset OTA load"]
+        offset = sample["offset M1"] - sample["offset M2"]
+        drain = sample["drain OTA input"] + sample["drain OTA load"]
         ratio = 1 + sample["ratio MP1 to MP2"]
         copy = (1 + sample["copy feed"]) * (1 + sample["copy sink"])
-        values[index] = gmr(p, scale * tail_current(p, offset, ratio, copy))
+        values[index] = gmr(p, scale * tail_current(p, offset, ratio, copy, drain))
     return values
 
 
@@ -231,9 +238,12 @@ def gmr_mismatch_shares(p, pelgrom):
     base = gmr(p, tail_current(p) * scale)
     shares = {}
     for name, sigma in terms.items():
-        if name.startswith("offset"):
+        kind = name.split()[0]
+        if kind == "offset":
             moved = tail_current(p, offset=sigma)
-        elif name.startswith("ratio"):
+        elif kind == "drain":
+            moved = tail_current(p, drain=sigma)
+        elif kind == "ratio":
             moved = tail_current(p, ratio=1 + sigma)
         else:
             moved = tail_current(p, copy=1 + sigma)

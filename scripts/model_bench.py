@@ -30,8 +30,11 @@ MISMATCH_SAMPLES = 1000
 MISMATCH_SEED = 1
 
 # CORE FIXTURE TIMING
-# Supply ramped over 10 us, then the corner's supply, 1.08 V and 1.32 V.
-CORE_WINDOWS = {"corner": (18e-6, 20e-6), "low": (28e-6, 30e-6), "high": (38e-6, 40e-6)}
+# Supply ramped over 10 us, then the corner's supply, 1.08 V and 1.32 V, then the corner's supply
+# again with an offset at the OTA's input, first positive and then negative.
+CORE_WINDOWS = {"corner": (18e-6, 20e-6), "low": (28e-6, 30e-6), "high": (38e-6, 40e-6),
+                "raised": (48e-6, 50e-6), "lowered": (58e-6, 60e-6)}
+OTA_OFFSET_V = 5e-3
 
 # DEVICE FIXTURE
 # name: (model, w, l, sources); gate swept from 0 to 1.3 V, magnitudes for the PMOS.
@@ -93,13 +96,14 @@ def core_deck(head, netlist, vdd):
     low, high = SUPPLIES
     return f"""* celgm model: core fixture
 {head}.include {netlist}
-Vsupply vdd 0 pwl(0 0 10u {vdd} 20u {vdd} 20.1u {low} 30u {low} 30.1u {high})
+Vsupply vdd 0 pwl(0 0 10u {vdd} 20u {vdd} 20.1u {low} 30u {low} 30.1u {high} 40u {high} 40.1u {vdd})
 Vss vss 0 0
 Vcore vdd vdd_core 0
-Vrun run 0 pwl(0 0 10u {vdd} 20u {vdd} 20.1u {low} 30u {low} 30.1u {high})
+Vrun run 0 pwl(0 0 10u {vdd} 20u {vdd} 20.1u {low} 30u {low} 30.1u {high} 40u {high} 40.1u {vdd})
 Vrun_n run_n 0 0
 Xcore vdd_core vss vp a b run run_n celgm_core
-Xota vdd vss b a vp run run_n celgm_ota
+Voffset b_ota b pwl(0 0 40u 0 40.1u {OTA_OFFSET_V} 50u {OTA_OFFSET_V} 50.1u {-OTA_OFFSET_V})
+Xota vdd vss b_ota a vp run run_n celgm_ota
 Xstartup vdd vss vp a run run_n celgm_startup
 Xbank vdd vss vp run run_n s1 s2 s3 s4 s5 s6 s7 s8 celgm_bank
 Cvp vp vss 1p
@@ -112,7 +116,7 @@ Vsink6 s6 0 {SINK_V}
 Vsink7 s7 0 {SINK_V}
 Vsink8 s8 0 {SINK_V}
 .control
-tran 20n 40u 0 100n
+tran 20n 60u 0 100n
 set wr_singlescale
 set wr_vecnames
 let i_core = i(vcore) / 2
@@ -192,7 +196,8 @@ def read_core(folder):
     figures.require_running(1e6 * output, "bank output in the core fixture")
     low, high = SUPPLIES
     slope = (current["high"] - current["low"]) / (high - low) / current["corner"]
-    return current["corner"], output / current["corner"], slope
+    drain_slope = (current["raised"] - current["lowered"]) / (2 * OTA_OFFSET_V) / current["corner"]
+    return current["corner"], output / current["corner"], slope, drain_slope
 
 
 def block_parameters(folder, head_text, netlist, celsius, vdd):
@@ -202,9 +207,9 @@ def block_parameters(folder, head_text, netlist, celsius, vdd):
     devices, unit_sweeps = read_devices(folder, celsius)
     r_unit = read_resistor(simulate(folder, "resistor", resistor_deck(head)))
     simulate(folder, "core", core_deck(head, netlist, vdd))
-    current, copy_gain, slope = read_core(folder)
+    current, copy_gain, slope, drain_slope = read_core(folder)
     p = model.Parameters(celsius=celsius, r_unit=r_unit, core_current=current, copy_gain=copy_gain, supply_slope=slope,
-                         client=devices["unit"], **devices)
+                         drain_slope=drain_slope, client=devices["unit"], **devices)
     # The client's n and I_spec at its own current, between the sweeps around its tail voltage
     unit_current = current * copy_gain / 2 / model.celgm.CLIENT_UNITS
     clients = [model.weak_inversion_device(gate, drain, celsius, s, anchor=unit_current)
@@ -297,6 +302,7 @@ def main():
     figures.say("threshold_v", here.unit_large.threshold)
     figures.say("r_unit_ohm", here.r_unit)
     figures.say("supply_slope_pct_per_v", 100 * here.supply_slope)
+    figures.say("drain_slope_pct_per_mv", 0.1 * here.drain_slope)
     figures.say("client_current_gain", model.current_gain(here))
     figures.say("client_tail_v", model.client_source_voltage(here, VCMI))
     figures.say("transistor_client_tail_v", transistors["client_tail_v"])

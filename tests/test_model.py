@@ -25,7 +25,8 @@ def parameters(celsius=27.0, specific=0.8e-6, r_unit=680.0, current=20e-6, n=1.2
     unit = device(n, specific)
     return model.Parameters(celsius=celsius, unit=unit, client=unit, unit_large=unit, sink=device(n, 1e-6),
                             ota_input=device(n, 3e-6), pmos=device(1.3, 0.5e-6), ota_load=device(1.3, 0.3e-6),
-                            r_unit=r_unit, core_current=current, copy_gain=1.0, supply_slope=0.01)
+                            r_unit=r_unit, core_current=current, copy_gain=1.0, supply_slope=0.01,
+                            drain_slope=0.3)
 
 
 def ekv_sweep(n, specific, threshold, celsius, source=0.0):
@@ -121,6 +122,17 @@ def test_gmr_samples_follow_the_pelgrom_terms():
     assert sigma == pytest.approx(first_order, rel=0.15)
 
 
+def test_ota_offset_enters_through_the_drain_slope():
+    p = parameters()
+    assert model.tail_current(p, drain=1e-3) / model.tail_current(p) == pytest.approx(1 + 0.3e-3, rel=1e-12)
+    assert model.tail_current(p, drain=-1e-3) / model.tail_current(p) == pytest.approx(1 - 0.3e-3, rel=1e-12)
+    shares = model.gmr_mismatch_shares(p, PELGROM)
+    sigma = celgm.mismatch_terms(p, PELGROM)["drain OTA input"]
+    assert shares["drain OTA input"] == pytest.approx(0.3 * sigma * model.current_gain(p), rel=1e-3)
+    # an offset at the core's gates moves the current far more than the same offset at the OTA
+    assert model.core_current(p, offset=1e-3) / model.core_current(p) - 1 < -10 * 0.3e-3
+
+
 def test_noise_shares_add_in_quadrature():
     shares = model.noise_shares(parameters())
     assert shares["total"] == pytest.approx(math.hypot(shares["vp"], shares["bank"]))
@@ -211,6 +223,38 @@ def test_gmr_deck_takes_the_cells_from_the_netlist(monkeypatch):
     assert ".include /run/cells.spice" in deck
     assert "spice/celgm_core.spice" not in deck and "celgm_decode.spice" in deck
     assert re.search(r"^\.param vtesti=0.8 client_step=2m", deck, re.MULTILINE)
+
+
+def write_core_table(path, currents):
+    """A core fixture's waveforms: the branch current constant in each window, 1 ns apart."""
+    rows = ["time i_core i_output v_ab"]
+    for (start, stop), current in zip(model_bench.CORE_WINDOWS.values(), currents):
+        for time in np.linspace(start, stop, 5):
+            rows.append(f"{time:.6e} {current:.6e} {1.01 * current:.6e} 0.0")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_core_reading_known_slopes(tmp_path):
+    offset = model_bench.OTA_OFFSET_V
+    write_core_table(tmp_path / "core.txt", [20e-6, 19.9e-6, 20.3e-6, 20e-6 * (1 + 0.3 * offset),
+                                             20e-6 * (1 - 0.3 * offset)])
+    current, copy_gain, supply_slope, drain_slope = model_bench.read_core(tmp_path)
+    assert current == pytest.approx(20e-6) and copy_gain == pytest.approx(1.01)
+    assert supply_slope == pytest.approx(0.4e-6 / 0.24 / 20e-6)
+    assert drain_slope == pytest.approx(0.3, rel=1e-6)
+    write_core_table(tmp_path / "core.txt", [20e-6, 20.3e-6, 19.9e-6, 20e-6 * (1 - 0.3 * offset),
+                                             20e-6 * (1 + 0.3 * offset)])
+    _, _, supply_slope, drain_slope = model_bench.read_core(tmp_path)
+    assert supply_slope == pytest.approx(-0.4e-6 / 0.24 / 20e-6)
+    assert drain_slope == pytest.approx(-0.3, rel=1e-6)
+
+
+def test_core_reading_refuses_missing_and_stuck_runs(tmp_path):
+    with pytest.raises(model_bench.figures.BenchError):
+        model_bench.read_core(tmp_path)
+    write_core_table(tmp_path / "core.txt", [1e-9] * 5)
+    with pytest.raises(model_bench.figures.BenchError):
+        model_bench.read_core(tmp_path)
 
 
 def test_resistor_reading():
