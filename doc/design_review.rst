@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
 corners. A second reading of the plan and the specification added DR8 and DR9, a review of the first
 cut DR10 to DR13, and a review of the changed plan DR14 to DR18. Measuring the landed design at both
 temperature ends of every corner added DR19 to DR24, and a review of the error budget, the macro and the 3.3 V
-variant DR25 to DR29. Each finding below was fixed in the plan or in the circuit, or is planned for a later
+variant DR25 to DR29. Measuring the error-budget design added DR30 to DR34, a review of the steps that draw
+every block, assemble the macro and build the variant DR35 to DR40, and a review of the step that flattens
+gm·R over PVT DR41 to DR47. Each finding below was fixed in the plan or in the circuit, or is planned for a later
 step where the table says so, and each names the run or test that covers it. A run named here is
 a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by ``signoff run`` in CI.
 
@@ -223,3 +225,87 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
      - minor
      - Planned for the variant: its own loads table with the driver's common mode at 1.2 V or more.
      - not built yet; the variant is listed in ``signoff/pending``
+   * - DR30
+     - The whole IP has no DC operating point at −40 °C: ``.op`` with its loads ends in NaN at five of eight
+       points, because nodes of the idle test block are held by leakage alone.
+     - serious
+     - Planned with the drawn blocks: every node gets a DC path in every mode, and an ``op`` bench holds the
+       core's branch current from the ``.op`` alone at every corner and temperature end.
+     - not built yet; listed in ``signoff/pending`` (``dc_operating_point``)
+   * - DR31
+     - The idle test block draws 40 µA, because s7 and s8 are held sinking from vdd.
+     - minor
+     - None forced. The hold keeps the replica pair's tail on the clients' gate lines, and the datasheet
+       states its current in code 0.
+     - ``top`` (supply current), ``shares``
+   * - DR32
+     - The larger core devices left the OTA loop 5.5° over its limit at fast, −40 °C, before mismatch and the
+       blocks not yet drawn.
+     - minor
+     - Planned with the drawn blocks and the macro: ``loop`` over 30 mismatch samples at its worst corner on a
+       deck of the core, OTA and bank, and on the extracted macro.
+     - not built yet; listed in ``signoff/pending`` (``loop_mismatch``)
+   * - DR33
+     - The drawn blocks' own rows read DC figures, which a capacitance-only extraction can't move.
+     - minor
+     - Planned with the drawn blocks: each block's row reads a settling time, a unity-gain frequency, a phase
+       margin or a noise figure.
+     - not built yet; listed in ``signoff/pending`` (``drawn_block_rows``)
+   * - DR34
+     - Two crossed runs stop on a time step too small at the client load's floating tail node.
+     - minor
+     - Planned: the benches' loads get the DC path of the modulator's own tails.
+     - ``make crossed``; listed in ``signoff/pending`` (``crossed_runs``)
+   * - DR35
+     - The flow's 50 port buffers would take the power-down current to about 2.5 µA at fast, 125 °C.
+     - serious
+     - Planned with the routed decoder: the flow leaves the ports unbuffered, and the decoder's share of the
+       power-down current is an own row at 0.4 µA.
+     - not built yet; listed in ``signoff/pending`` (``routed_decoder``)
+   * - DR36
+     - The kit's level shifter can't be held safe while ``vddl`` is absent in the 3.3 V variant.
+     - serious
+     - Planned for the variant: a cross-coupled shifter of our own whose latch node the ``vddl``-good hold
+       reaches.
+     - not built yet; the variant is listed in ``signoff/pending``
+   * - DR37
+     - CI would take 30 minutes once the loop's samples, the macro and the variant are in.
+     - serious
+     - Planned: the loop's samples run on a deck of the core, OTA and bank, and the variant keeps celgm's corners.
+     - ``.ci/run`` timed from a clean clone after each step (README)
+   * - DR38
+     - Magic's LEF gives the supplies no use.
+     - minor
+     - Planned for the macro: the assembly sets each label's port use and class, and a test reads the LEF.
+     - not built yet; listed in ``signoff/pending`` (``macro``)
+   * - DR39
+     - The flow's pins lie on all four sides of the decoder.
+     - minor
+     - Planned with the routed decoder: the pins on the edge that faces the test block.
+     - not built yet; listed in ``signoff/pending`` (``routed_decoder``)
+   * - DR40
+     - The planted layout faults stop applying once the layout script is split into one file a block.
+     - minor
+     - Planned: both patches are regenerated in the change that splits the script.
+     - the bank's and ``celgm``'s fault items
+   * - DR41 to DR45
+     - Flattening gm·R over PVT: M1 must move to about three times the client's density by its unit count,
+       a lower core current fails the noise rows, whole R_S units can't set 20 µA with three M1 units, a ±1%
+       row would have no margin, and the OTA's tail follows M1's width.
+     - serious (DR45 minor)
+     - Planned for the step that flattens gm·R: a rescan over M1's units, K and R_S, an own row at ±1.5%,
+       and the OTA's tail chosen for both the regulation row and the loop.
+     - not built yet; listed in ``signoff/pending`` (``gmr_flat``)
+   * - DR46
+     - The model's OTA mismatch shares were about 50 times too large, because it counted the OTA's offset as an
+       offset at the core's gates.
+     - minor
+     - The model takes the OTA's offset as a drain difference, through the slope that the core fixture
+       measures with ±5 mV at the OTA's input (``doc/notes/model-ota-offset.md``).
+     - ``model`` (``drain_slope_pct_per_mv``, ``gmr_sigma_pct``); ``tests/test_model.py``
+   * - DR47
+     - The tester's read is judged at corners only, never under mismatch.
+     - minor
+     - Planned for the step that flattens gm·R: the model states σ of the read against a client, checked once
+       against a few mismatch samples of ``gmr``.
+     - not built yet; listed in ``signoff/pending`` (``gmr_flat``)
