@@ -84,6 +84,7 @@ Xnm1 pg nf nsw vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   
 Xnm2 pg nf nsw vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xnm3 pg nf nsw vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xnsw nsw keep vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; idle cut, a few mV at 14 uA
+Xnswup nsw keep vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; idle: the copies' sources to vdd, so they neither float nor leak
 Xpgoff pg keep vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; idle: gate line to vdd
 Xpg1 pg pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; diode, three fingers at the old feed's density
 Xpg2 pg pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -100,32 +101,21 @@ Xfeed9 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68
 Xfeed10 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Xfeed11 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Xfeed12 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xservo vdd vss lev s7 target vgt late late_n celgm_servo
+Xservo vdd vss lev s7 target vgt keep keep_n celgm_servo
 
-* SINK HOLD
-* While idle, s7 and s8 sink from vdd through source followers, so their cascodes and bottom
-* units stay saturated and take little charge from vc or vnb. The followers' gates move over
-* about half a microsecond both ways, because a fast step on the drains of s7 and s8 reaches every
-* output through vc and vnb. On waking, the hold lets go only after the servo has started. On
-* idling, it starts to engage at once while the feed and the servo linger for about 1.3 us,
-* and the falling target walks the tail down onto the followers.
-Xholdt holdtop hold s7 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; vdd less one V_GS at 20 uA, 0.47 to 0.86 V
-Xholds holdtop hold s8 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xholdg holdtop hold vgt vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; floor for vgt, so the lingering servo pulls on it and not on s8
-Xholdcut holdtop run_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; cut in power-down, where the sinks' leakage would pass
-Xholdr release hold vss rhigh w=0.5u l=150u   ; 490 kOhm with 0.5 pF, 10 to 90% in 0.5 us
-Xholdc hold vss cap_cmim w=18u l=18u   ; 0.5 pF
-
-* HOLD RELEASE
-* The hold lets go while the block is active and the servo runs, a NAND of active and late.
-Xrelpa release active vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; minimum gate, it drives the hold's RC
-Xrelpb release late vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xrelna release active relmid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xrelnb relmid late vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* IDLE LEVEL
+* While idle, vgt sits at vdd and carries the step string's I_core, and the pair runs as a
+* follower from drain A, so s7 and s8 stay saturated with no current of their own. The
+* feed and the servo take vgt over once late rises, and the servo then walks the tail down
+* with the falling target. On idling, the target rises first and the servo walks the tail
+* up until vgt meets vdd, before this switch closes again.
+Xvgtcut vgttop run_n vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; cut in power-down, long to leak little
+Xvgtup vgt late vgttop vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 37 uA at slow and hot with a few mV across
+Xvgtoff vgt run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; power-down: vgt and vgb to vss, so no switch on them leaks
 
 * LINGER
-* keep rises with active and falls about a microsecond after it, so the feed, the servo and
-* the amplifiers' bias stay on while the hold engages.
+* keep rises with active and falls about 1.3 us after it, so the feed and the servo stay on
+* while the rising target takes vgt up to vdd.
 Xstayon stay active_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; charges in a few ns
 Xstayr1 stay staymid vss rhigh w=0.5u l=150u   ; 980 kOhm with 2 pF into active, about 1.3 us to the inverter's threshold
 Xstayr2 staymid active vss rhigh w=0.5u l=150u
@@ -136,7 +126,7 @@ Xkeepn2 keep keep_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.6
 Xkeepp2 keep keep_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * START DELAY
-* late rises 0.3 to 0.6 us after keep and falls with it.
+* late rises 0.3 to 0.6 us after keep, once the feed carries the string, and falls with it.
 Xdelayr keep delay vss rhigh w=0.5u l=150u   ; 490 kOhm with 1 pF, 0.3 to 0.6 us
 Xdelayc delay vss cap_cmim w=26u l=26u   ; 1 pF
 Xdelayoff delay keep_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; clears in a few ns
@@ -147,9 +137,12 @@ Xlatep2 late late_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 
 * TAIL TARGET
 * About 1.3 MOhm, so the 1.3 kOhm of the tester and the switch take 0.1% of I7 - I8
-* as the divider's current follows drain A between codes 7 and 8.
-Xdivcut divtop active_n da vdd sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; a few kOhm against the divider's 1.3 MOhm
-Xdiv1 divtop div1 vss rhigh w=0.5u l=35u   ; 110 kOhm a unit, the target five units above vss
+* as the divider's current follows drain A between codes 7 and 8. While idle the bottom is
+* open and the target sits at drain A, which is then at vdd. On waking it falls to seven
+* twelfths of drain A with 2 pF, and the servo takes the tail over once the target
+* crosses it. In code 9, drain A is at vdd and the target is three eighths of it, so vgt
+* stays near its level in codes 7 and 8 and s8 does not jump when it rejoins vgb.
+Xdiv1 da div1 vss rhigh w=0.5u l=35u   ; 110 kOhm a unit, the target five units above vss
 Xdiv2 div1 div2 vss rhigh w=0.5u l=35u
 Xdiv3 div2 div3 vss rhigh w=0.5u l=35u
 Xdiv4 div3 div4 vss rhigh w=0.5u l=35u
@@ -160,11 +153,9 @@ Xdiv8 div7 div8 vss rhigh w=0.5u l=35u
 Xdiv9 div8 div9 vss rhigh w=0.5u l=35u
 Xdiv10 div9 div10 vss rhigh w=0.5u l=35u
 Xdiv11 div10 div11 vss rhigh w=0.5u l=35u
-Xdiv12 div11 vss vss rhigh w=0.5u l=35u
-* The target starts from the held tail and reaches seven twelfths of drain A over about a
-* microsecond, so the servo brings s7 and s8 to their working levels slowly on waking.
-Xtargetn target late_n s7 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; follows the tail while idle
-Xtargetp target late s7 vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xdiv12 div11 divbot vss rhigh w=0.5u l=35u
+Xdivcut divbot active vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; a few kOhm against the divider's 1.3 MOhm
+Xcodenine div8 ref vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; code 9: three eighths of drain A
 Xtargetc target vss cap_cmim w=36u l=36u   ; 2 pF with the divider's 320 kOhm
 
 * AMPLIFIER BIAS
@@ -174,6 +165,7 @@ Xbiascut biastop keep_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2
 Xbiasr1 biastop biasmid vss rhigh w=0.5u l=20u   ; 130 kOhm in all, about 5 uA at typical
 Xbiasr2 biasmid lev vss rhigh w=0.5u l=20u
 Xlevel lev lev vss vss sg13_lv_nmos w=0.75u l=1u as=0.255p ad=0.255p ps=2.18u pd=2.18u   ; as the follower's tail
+Xlevoff lev keep_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; idle: tails off
 
 * WIRE
 Cw_vgt vgt vss 5f
@@ -190,5 +182,7 @@ Cw_late late vss 3f
 Cw_late_n late_n vss 3f
 Cw_keep keep vss 3f
 Cw_keep_n keep_n vss 3f
-Cw_hold hold vss 3f
+Cw_nsw nsw vss 2f
+Cw_vgttop vgttop vss 2f
+Cw_divbot divbot vss 2f
 .ends celgm_test
