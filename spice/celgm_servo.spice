@@ -30,7 +30,7 @@ Xms out gate limit vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.
 Xmlimit limit lev vss vss sg13_lv_nmos w=9u l=1u as=3.06p ad=3.06p ps=19.68u pd=19.68u   ; twelve level diodes, in triode below 30 uA
 
 * COMPENSATION
-Xcm out nz cap_cmim w=26u l=26u   ; Miller, 1 pF
+Xcm out nz cap_cmim w=44u l=44u   ; Miller, 3 pF, so the servo crosses the pair's triode region slowly on waking
 Xrz nz gate vss rppd w=0.5u l=19u   ; about 10 kOhm, near 1/gm of the shunt
 
 * WIRE

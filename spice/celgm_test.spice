@@ -71,6 +71,18 @@ Xstepp vgb step_n s8 vdd sg13_lv_pmos w=16u l=0.3u as=5.44p ad=5.44p ps=32.68u p
 Xrefn s8 ref testi vss sg13_lv_nmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 Xrefp s8 ref_n testi vdd sg13_lv_pmos w=16u l=0.3u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
+* CODE 9 LOAD
+* In code 9, s8 is read at TESTI and leaves the string. A copy of I_core takes its place on vgt,
+* so the feed and the servo keep their working point and vgt does not dip when s8 rejoins.
+* It hangs on vgt and not on vgb, because its leakage when hot would pass through R_t and
+* add to the step.
+Xloadpass ldg ref nf vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; gate line only
+Xloadoff ldg ref_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; off outside code 9
+Xload1 vgt ldg vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; four double copies of nd, I_core
+Xload2 vgt ldg vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xload3 vgt ldg vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xload4 vgt ldg vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 * GATE BIAS
 * A single VP finger runs at all times into a local NMOS diode, so that no VP finger is
 * switched as the test block wakes. A switched NMOS copy drives a PMOS diode on its own gate
@@ -183,6 +195,7 @@ Cw_late_n late_n vss 3f
 Cw_keep keep vss 3f
 Cw_keep_n keep_n vss 3f
 Cw_nsw nsw vss 2f
+Cw_ldg ldg vss 2f
 Cw_vgttop vgttop vss 2f
 Cw_divbot divbot vss 2f
 .ends celgm_test
