@@ -1,17 +1,20 @@
 .subckt celgm_servo vdd vss lev sense target out active active_n
 
 * IDLE
-* The test block holds lev at vss while idle, so the bias draws nothing. Each node the bias
-* leaves open is tied to a rail, because the whole IP's .op fails on a floating node when cold.
+* The test block holds lev at vss while idle. The bias nodes are tied to vss, so the full
+* supply stands across the short head cut alone, which leaks least, and no node floats, because
+* the whole IP's .op fails on a floating node when cold.
+Xmh head active_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; short cut, under 5 mV at 10 uA
 Xmoff gate active_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; shunt off
-Xpboff pb active vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum switches, no current when idle
+Xheadoff head active_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum switches, no current when idle
+Xpboff pb active_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xtailoff tail active_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Xlimitoff limit active_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * TAIL BIAS
 Xmb pb lev vss vss sg13_lv_nmos w=0.75u l=1u as=0.255p ad=0.255p ps=2.18u pd=2.18u   ; as the level diode
-Xmpb pb pb vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; V_SD 0.15 V left at slow, -40 C
-Xmt tail pb vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xmpb pb pb head vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; V_SD 0.15 V left at slow, -40 C
+Xmt tail pb head vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * INPUT PAIR
 * PMOS inputs, because the pair's tail sits near 0.43 V where an NMOS input has no
@@ -39,4 +42,5 @@ Cw_d1 d1 vss 2f
 Cw_tail tail vss 2f
 Cw_pb pb vss 2f
 Cw_limit limit vss 2f
+Cw_head head vss 2f
 .ends
