@@ -1,10 +1,10 @@
 .subckt celgm_follow vdd vss inp fb out lev run run_n
 
 * OFF
-* The test block holds lev at vss while off. The amplifier's nodes are tied to vdd, so the full
-* supply stands across the short foot cut alone, which leaks least, and no node floats, because
-* the whole IP's .op fails on a floating node when cold.
-Xmf foot run vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The test block holds lev at vss while off. The amplifier's nodes are tied to vdd, so that no
+* node floats and the full supply stands across the foot cut alone. A floating node here made
+* the whole IP's .op fail when cold, and ties across the tail device leaked more.
+Xmf foot run vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; short cut, a few mV at 5 uA
 Xmoff gate run vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; source off
 Xd1off d1 run vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum switches, no current when off
 Xtailoff tail run vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

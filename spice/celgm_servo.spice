@@ -1,9 +1,9 @@
 .subckt celgm_servo vdd vss lev sense target out active active_n
 
 * IDLE
-* The test block holds lev at vss while idle. The bias nodes are tied to vss, so the full
-* supply stands across the short head cut alone, which leaks least, and no node floats, because
-* the whole IP's .op fails on a floating node when cold.
+* The test block holds lev at vss while idle. The bias nodes are tied to vss, so that no node
+* floats and the full supply stands across the head cut alone. A floating node here made the
+* whole IP's .op fail when cold, and ties across the long bias devices leaked more.
 Xmh head active_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; short cut, under 5 mV at 10 uA
 Xmoff gate active_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; shunt off
 Xheadoff head active_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum switches, no current when idle

@@ -121,7 +121,7 @@ Xservo vdd vss lev s7 target vgt keep keep_n celgm_servo
 * feed and the servo take vgt over once late rises, and the servo then walks the tail down
 * with the falling target. On idling, the target rises first and the servo walks the tail
 * up until vgt meets vdd, before this switch closes again.
-Xvgtcut vgttop run_n vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; cut in power-down, long to leak little
+Xvgtcut vgttop run_n vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; cut in power-down, long because a short PMOS leaked more when fast and hot
 Xvgtup vgt late vgttop vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 37 uA at slow and hot with a few mV across
 Xvgtoff vgt run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; power-down: vgt and vgb to vss, so no switch on them leaks
 
@@ -167,6 +167,7 @@ Xdiv10 div9 div10 vss rhigh w=0.5u l=35u
 Xdiv11 div10 div11 vss rhigh w=0.5u l=35u
 Xdiv12 div11 divbot vss rhigh w=0.5u l=35u
 Xdivcut divbot active vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; a few kOhm against the divider's 1.3 MOhm
+Xdivpd divbot run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; power-down: the divider and drain A to vss
 Xcodenine div8 ref vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; code 9: three eighths of drain A
 Xtargetc target vss cap_cmim w=36u l=36u   ; 2 pF with the divider's 320 kOhm
 
