@@ -62,6 +62,8 @@ Xrevbn gb rev vgt vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.6
 Xrevbp gb rev_n vgt vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xgateaoff ga run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; holds the pair gates low in PD
 Xgateboff gb run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xs7off s7 run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; power-down: the sinks' drains to vss, where the bank's sinks leave them
+Xs8off s8 run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * STEP STRING
 Xrt1 vgt vgb vss rppd w=2u l=5u   ; R_t, two units of R_S in parallel, R / 22
