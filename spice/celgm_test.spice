@@ -62,8 +62,9 @@ Xrevbn gb rev vgt vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.6
 Xrevbp gb rev_n vgt vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xgateaoff ga run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; holds the pair gates low in PD
 Xgateboff gb run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-Xs7off s7 run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; power-down: the sinks' drains to vss, where the bank's sinks leave them
+Xs7off s7 run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; power-down: the sinks' drains to vss, where the bank's sinks and the open switches leave them
 Xs8off s8 run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xdboff db run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; and drain B, which the follower leaves open
 
 * STEP STRING
 Xrt1 vgt vgb vss rppd w=2u l=5u   ; R_t, two units of R_S in parallel, R / 22
@@ -91,8 +92,7 @@ Xload4 vgt ldg vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68
 * line, and twelve fingers copy it into vgt at 1.5 I_core, of which the step string takes
 * I_core. The servo sinks the rest and so sets the gate level that puts the pair's tail at
 * seven twelfths of drain A, 0.33 V under it.
-Xcopycut copytop run_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; cut in power-down
-Xcopy nf vp copytop vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; I_core / 8, the only VP finger here, never switched
+Xcopy nf vp vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; I_core / 8, the only VP finger here, never switched; VP at vdd cuts it in PD
 Xnd nf nf vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; moderate inversion at 2 to 5 uA
 Xnm1 pg nf nsw vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; three copies, 3 I_core / 8
 Xnm2 pg nf nsw vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
