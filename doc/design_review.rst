@@ -171,10 +171,11 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
      - The test block drew 64 µA of the IP's 133 µA in normal operation.
      - minor
      - The gate-bias feed (a local mirror on one always-on VP finger), the replica pair, the step string, the
-       servo and the follower run in codes 7 to 9 only, through the decoder's ``active`` pair. The sinks s7 and
-       s8 are held in saturation by source followers while idle, because letting them collapse moved every
-       output by up to 3.6% through the bank's shared gate lines (``doc/notes/test-sink-hold.md``); they keep
-       40 µA of the saving. The tester waits out the settling on entering code 7.
+       servo and the follower run in codes 7 to 9 only, through the decoder's ``active`` pair. While idle,
+       vgt is held at vdd and the replica pair holds the tail, so the sinks s7 and s8 stay saturated, because
+       letting them collapse moved every output by up to 3.6% through the bank's shared gate lines
+       (``doc/notes/test-wake-ramp.md``); they keep 40 µA of the saving. The tester waits out the settling on
+       entering code 7.
      - ``supply_current``, ``pin_shift``, ``gmr`` (``testi_settle_us``), ``shares``
    * - DR23
      - The noise spectrum of ``tail_i1`` peaked at 10.3 pA/√Hz near 2 MHz, inside the modulator's band, and

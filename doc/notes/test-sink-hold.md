@@ -130,3 +130,6 @@ Steps that did not hold:
 A wake edge that meets the limit needs vgt to reach its working level slowly while the servo already runs,
 for example a feed surplus that grows over a microsecond after the servo has started, with the hold released
 only after that.
+
+The hold was later replaced by vgt held at vdd while idle, with the pair holding the tail; `test-wake-ramp.md`
+has the circuit that meets the limit.
