@@ -1,12 +1,18 @@
 .subckt celgm_servo vdd vss lev sense target out active active_n
 
-* IDLE CUT
+* IDLE
+* The test block holds lev at vss while idle. The bias nodes are tied to vss, so that no node
+* floats and the full supply stands across the head cut alone. A floating node here made the
+* whole IP's .op fail when cold, and ties across the long bias devices leaked more.
 Xmh head active_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; short cut, under 5 mV at 10 uA
-Xmf foot active vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as the follower's foot
-Xmoff gate active_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; shunt off while idle
+Xmoff gate active_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; shunt off
+Xheadoff head active_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum switches, no current when idle
+Xpboff pb active_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xtailoff tail active_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xlimitoff limit active_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * TAIL BIAS
-Xmb pb lev foot vss sg13_lv_nmos w=0.75u l=1u as=0.255p ad=0.255p ps=2.18u pd=2.18u   ; as the level diode
+Xmb pb lev vss vss sg13_lv_nmos w=0.75u l=1u as=0.255p ad=0.255p ps=2.18u pd=2.18u   ; as the level diode
 Xmpb pb pb head vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; V_SD 0.15 V left at slow, -40 C
 Xmt tail pb head vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -27,7 +33,7 @@ Xms out gate limit vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.
 Xmlimit limit lev vss vss sg13_lv_nmos w=9u l=1u as=3.06p ad=3.06p ps=19.68u pd=19.68u   ; twelve level diodes, in triode below 30 uA
 
 * COMPENSATION
-Xcm out nz cap_cmim w=26u l=26u   ; Miller, 1 pF
+Xcm out nz cap_cmim w=44u l=44u   ; Miller, 3 pF, so the servo crosses the pair's triode region slowly on waking
 Xrz nz gate vss rppd w=0.5u l=19u   ; about 10 kOhm, near 1/gm of the shunt
 
 * WIRE
@@ -36,4 +42,5 @@ Cw_d1 d1 vss 2f
 Cw_tail tail vss 2f
 Cw_pb pb vss 2f
 Cw_limit limit vss 2f
+Cw_head head vss 2f
 .ends
