@@ -230,9 +230,12 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
      - The whole IP has no DC operating point at −40 °C: ``.op`` with its loads ends in NaN at five of eight
        points, because nodes of the idle test block are held by leakage alone.
      - serious
-     - Planned with the drawn blocks: every node gets a DC path in every mode, and an ``op`` bench holds the
-       core's branch current from the ``.op`` alone at every corner and temperature end.
-     - not built yet; listed in ``signoff/pending`` (``dc_operating_point``)
+     - Every node of the test block, the servo and the follower is now tied to a rail while idle and in
+       power-down, except s1 to s6 in power-down (``doc/notes/test-wake-ramp.md``), and the ``.op`` of the
+       ``gmr`` deck finds the core running at all six points. Planned with the drawn blocks: an ``op`` bench
+       that holds the core's branch current from the ``.op`` alone, without ngspice's fallbacks.
+     - ``gmr`` (``ac_tail_ua``); the ``op`` bench is not built yet and is listed in ``signoff/pending``
+       (``dc_operating_point``)
    * - DR31
      - The idle test block draws 40 µA, because s7 and s8 are held sinking from vdd.
      - minor
