@@ -18,3 +18,12 @@ agreed with the old runs to four or five digits, and the restart and TESTI settl
 `noise` and `mismatch` decks go straight to gmin stepping (`noopiter`), with the same figures. The model bench
 runs its block runs and its `gmr` deck side by side, and `make signoff` runs the five configurations side by
 side. The loop deck keeps its direct iteration, because straight gmin stepping ran for minutes at slow, −40 °C.
+
+## The main job after the idle level at vdd
+
+`make setup results` from a clean clone of commit df9e572 with an empty HOME took 1 min 21 s on 8 cores (9.1
+CPU-minutes, the decoder and the layouts built in the same run). The longest benches were `mismatch` (74 s on four
+cores), `gmr` and `model` (about 63 s each) and `testi` (42 s). The clean clone of 7aaa8dc had taken 3 min 35 s
+(22.6 CPU-minutes) with the build already made. Between the two, only the test block, the servo, the follower and
+the model's core fixture changed, and the same `make results` on 5d87c5e, before those changes, took 1 min 23 s
+here. We did not find what made the earlier run slower.
