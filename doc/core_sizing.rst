@@ -253,12 +253,13 @@ capacitors do not move the operating point, but a changed device list changes th
 ``branch_mismatch`` moved from 1.05 to 1.29% between the two runs, so the difference is the scatter of 30
 samples, about 13% of σ. The client pair's own mismatch moves its gm only at second order.
 
-With the bank drawn at its new size (sinks of four 10/4 µm units near gm/ID 15), the CI sign-off run of commit 7aaa8dc
-gives σ(gm·R)/gm·R = 0.71% over its 30 samples, and the model gives 0.82% over 1,000 samples at
-typical, 27 °C, with the shares M1 0.54%, sink against reference 0.46%, MP1 against MP2 0.24%, OTA pair
-0.22%, OTA load 0.20%, M2 0.19% and the feed 0.13%. The model is over its 0.8% aim
-by the OTA's load, which the budget above left out. Four times its area took the model to about 0.80% but left
-the loop 42.8° at fast, −40 °C (``doc/notes/ota-load-area.md``), so the load stays one 10/4 µm finger a side.
+With the bank drawn at its new size (sinks of four 10/4 µm units near gm/ID 15), the CI sign-off run of commit 1eef380
+gives σ(gm·R)/gm·R = 0.75% over its 30 samples, and the model gives 0.77% over 1,000 samples at
+typical, 27 °C, with the shares M1 0.54%, sink against reference 0.46%, MP1 against MP2 0.24%, M2 0.19% and the
+feed 0.13%. The OTA's input pair and load give 0.004% each, because the OTA's offset only sets V(B) − V(A)
+(``doc/notes/model-ota-offset.md``). Before that correction the model counted them as offsets at the core's
+gates, 0.22% and 0.20%, and read 0.82%. A larger OTA load was tried for that share and left the loop 42.8° at
+fast, −40 °C (``doc/notes/ota-load-area.md``), so the load stays one 10/4 µm finger a side.
 
 Replica pair's tail
 -------------------
@@ -269,8 +270,8 @@ A keeps 0.3 V of V_DS. A level diode under the pair's gates left a window of 0.1
 the tail at seven twelfths of drain A (``doc/notes/replica-tail-servo.md``): a PMOS-input amplifier compares the
 tail with a rhigh divider of drain A and drives a shunt on the pair's gate level, so the tail no longer follows the
 NMOS threshold. The divider hangs from drain A, which sits at vdd in code 9, so its current adds nothing to I9 and
-cancels in I7 − I8 but for 0.1% of it. Drain A's V_DS is then five twelfths of drain A, 0.330 V at the worst
-point of the CI run, and the servo's own loop has 70.4° of phase margin or more.
+cancels in I7 − I8 but for 0.1% of it. Drain A's V_DS is then five twelfths of drain A, 0.321 V at the worst
+point of the CI run of commit 1eef380, and the servo's own loop has 83.5° of phase margin or more.
 
 Noise
 -----

@@ -41,8 +41,10 @@ The bank copies the core through a PMOS feed into its own low-voltage cascode re
 0.32 V when slow and hot, so the DAC's reference diode still finds them in compliance. The test block holds the
 replica pair, the step resistor R_t = R/22 and the transmission gates that steer one branch to TESTI. In codes
 7 to 9 it wakes: a local mirror feeds the pair's gate bias, a servo holds the pair's tail at seven twelfths of
-drain A, and a follower holds drain B at drain A. Outside those codes the test block is idle, and its two bank
-sinks are held in saturation so that the other outputs do not move when it wakes. The decoder is synthesised
+drain A, and a follower holds drain B at drain A. Outside those codes the test block is idle. Its gate line then
+sits at vdd and the replica pair holds its tail from drain A, so its two bank sinks stay in saturation, and on
+waking the servo walks them down to their working levels over about a microsecond. The other outputs therefore
+move by less than 0.1% when the block wakes or idles. The decoder is synthesised
 to the kit's standard cells and simulated as their transistors. The figures in this section come from the CI run
 named under Results (extracted core, OTA, start-up and bank), and the spread of gm·R from `make scan`.
 
@@ -75,8 +77,8 @@ on entering code 7, so the first reading waits longer than the others (`doc/test
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 7aaa8dc, in which `signoff run signoff/celgm.toml`
-ended SIGNOFF OPEN with only `pin_shift` open. The core, OTA, start-up and bank are simulated from their
+The figures below come from the clean-clone CI run of commit 1eef380, in which every configuration in `signoff/`
+ended SIGNOFF PASS. The core, OTA, start-up and bank are simulated from their
 extracted layouts (capacitance only), and the test block, the servo, the follower and the decoder's cells from
 their schematics. Where a row is judged at several corners, the figure is the worst one and the corner is named.
 The datasheet (`doc/datasheet.rst`) has every row with its run, the errors before trim, the outputs' compliance
@@ -87,26 +89,26 @@ and the model; the tester procedure is `doc/tester.rst`.
 | gm·R at typical | 1.10 to 1.30 | 1.2252 | `gmr` |
 | gm·R over corners, both temperature ends | within 6% of typical (stretch 4%) | 1.2213 (fast, −40 °C, −0.32%) to 1.2499 (slow, 125 °C, +2.02%) | `gmr` |
 | model gm·R against the transistors | ±1.5% | −0.62% (typical, −40 °C) to +0.05% | `model` |
-| client's gm from the step against its `.ac` gm (project) | ±0.1% | −0.005% (typical) | `gmr` |
+| client's gm from the step against its `.ac` gm (project) | ±0.1% | −0.005% (typical; −0.011% at fast, −40 °C, where no row holds it) | `gmr` |
 | V(A) − V(B) (project) | ±3 mV | 1.10 mV (slow, 125 °C) | `gmr` |
-| tester's read against the client (project) | ±1% | −0.41% (typical, 125 °C) | `gmr` |
-| replica tail voltage (project) | 0.38 V | 0.442 V (slow, 125 °C) | `gmr` |
-| replica drain A's V_DS (project) | 0.3 V | 0.330 V (typical, 125 °C) | `gmr` |
-| outputs' move while the test block wakes or idles (project) | 0.1% | 0.148% (typical, −40 °C), not met | `gmr` |
+| tester's read against the client (project) | ±1% | −0.37% (typical, 125 °C) | `gmr` |
+| replica tail voltage (project) | 0.38 V | 0.450 V (slow, −40 °C) | `gmr` |
+| replica drain A's V_DS (project) | 0.3 V | 0.321 V (slow, 125 °C) | `gmr` |
+| outputs' move while the test block wakes or idles (project) | 0.1% | 0.059% (fast, −40 °C) | `gmr` |
 | worst output against 20 µA | 2% | 0.16% | `top` |
 | worst output against the mean of six, both temperature ends | 1% | 0.28% (slow, 125 °C) | `top` |
 | start-up after the supply passes 1.08 V, both temperature ends | 2 µs | 0 µs at every corner (settled before t0); smallest final current 12.9 µA (fast, −40 °C) | `top` |
 | restart after power-down release (project) | 2 µs | 0.83 µs (slow) | `top` |
-| supply current, outputs included | 400 µA | 232 µA | `top` |
+| supply current, outputs included | 400 µA | 231 µA | `top` |
 | power-down supply current, fast corner | 2 µA | 1.54 µA | `top` |
 | σ(ΔI/I), `tail_i1` against `dac_q` | 1.5% | 0.58% (30 samples) | `mismatch` |
-| σ(gm·R)/gm·R before trim (project) | 1% | 0.71% (30 samples); model 0.82% (1,000 samples) | `mismatch`, `model` |
+| σ(gm·R)/gm·R before trim (project) | 1% | 0.75% (30 samples); model 0.77% (1,000 samples) | `mismatch`, `model` |
 | output noise at 1 MHz | 10 pA/√Hz | 6.64 pA/√Hz | `noise` |
 | largest output noise from 0.1 to 10 MHz (project) | 10 pA/√Hz | 8.93 pA/√Hz | `noise` |
-| TESTI against the selected output, both temperature ends | 2% | 0.96% (slow, 125 °C, TESTI at 0.8 V) | `testi` |
+| TESTI against the selected output, both temperature ends | 2% | 0.97% (slow, 125 °C, TESTI at 0.8 V) | `testi` |
 | OTA loop phase margin | 45° | 50.5° (fast, −40 °C) | `loop` |
-| follower loop phase margin (project) | 45° | 58.2° (fast, 125 °C) | `follow` |
-| tail servo loop phase margin (project) | 45° | 70.4° (fast, 125 °C) | `servo` |
+| follower loop phase margin (project) | 45° | 58.4° (fast, 125 °C) | `follow` |
+| tail servo loop phase margin (project) | 45° | 83.5° (slow, 125 °C) | `servo` |
 | output compliance, within 1% of the current at 0.6 V (project) | 0.45 V | 0.317 V (slow, 125 °C) | `compliance` |
 | compliance margin under the next stage's pin voltage (project) | 20 mV | 38.5 mV (slow, 125 °C, the DAC outputs) | `compliance` |
 | lowest modulator input common mode (project) | 0.9 V | 0.746 V (slow, 125 °C) | `compliance` |
@@ -168,7 +170,7 @@ On a fresh machine, these two commands do all of the set-up:
 
 | Command | What it does |
 |---|---|
-| `make setup results` | installs the Python packages, builds the decoder and the layouts, runs every bench at typical and 27 °C side by side and prints the table of figures (3 min 35 s and 22.6 CPU-minutes on 8 cores, in the clean clone of the CI run of commit 7aaa8dc with the build already made) |
+| `make setup results` | installs the Python packages, builds the decoder and the layouts, runs every bench at typical and 27 °C side by side and prints the table of figures (1 min 21 s and 9.1 CPU-minutes on 8 cores, in a clean clone of commit df9e572 with an empty HOME, the build included) |
 | `make setup check` | installs the Python packages, builds, runs the project's pytest tests and Magic's DRC, and then `signoff run` on every configuration in `signoff/`, side by side |
 
 Other targets, none of them in CI:
@@ -185,10 +187,10 @@ Other targets, none of them in CI:
 | `make plots`, `make datasheet-tables` | the plots and generated tables of `doc/` from a finished sign-off run |
 
 CI runs `.ci/run`, which checks the tools, runs `make setup`, `make all` and `make check`, and prints
-`signoff/pending`. Its last run, of commit 7aaa8dc on a clean clone with an empty HOME, took 14.6 min on 8 cores,
-of which 14.0 min for the check: pytest, Magic's DRC and the five `signoff run`s side by side (86 CPU-minutes).
-The benches' time and what cut it are in `doc/notes/bench-run-time.md`; `make results` is still over its
-two-minute aim.
+`signoff/pending`. Its run of commit 1eef380 on a clean clone with an empty HOME took 5 min 40 s on 8 cores,
+of which 5 min 27 s for the check: pytest, Magic's DRC and the five `signoff run`s side by side (34 CPU-minutes).
+The same check of commit 7aaa8dc had taken 14.6 min, on a machine that we did not time again. The benches' time
+and what cut it are in `doc/notes/bench-run-time.md`.
 
 ## Layout of the project
 
