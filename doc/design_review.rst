@@ -239,8 +239,9 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
    * - DR31
      - The idle test block draws 40 µA, because s7 and s8 are held sinking from vdd.
      - minor
-     - None forced. The hold keeps the replica pair's tail on the clients' gate lines, and the datasheet
-       states its current in code 0.
+     - None forced. Keeping s7 and s8 saturated keeps the replica pair's tail on the clients' gate lines, and
+       the datasheet states their current in code 0. The followers that held them are gone: the test block's
+       gate line now sits at vdd while idle and the pair carries the tail (``doc/notes/test-wake-ramp.md``).
      - ``top`` (supply current), ``shares``
    * - DR32
      - The larger core devices left the OTA loop 5.5° over its limit at fast, −40 °C, before mismatch and the
