@@ -187,10 +187,11 @@ Other targets, none of them in CI:
 | `make plots`, `make datasheet-tables` | the plots and generated tables of `doc/` from a finished sign-off run |
 
 CI runs `.ci/run`, which checks the tools, runs `make setup`, `make all` and `make check`, and prints
-`signoff/pending`. Its run of commit 1eef380 on a clean clone with an empty HOME took 5 min 40 s on 8 cores,
-of which 5 min 27 s for the check: pytest, Magic's DRC and the five `signoff run`s side by side (34 CPU-minutes).
-The same check of commit 7aaa8dc had taken 14.6 min, on a machine that we did not time again. The benches' time
-and what cut it are in `doc/notes/bench-run-time.md`.
+`signoff/pending`. Its last run, of commit d563d65 on a clean clone with an empty HOME, took 4 min 27 s on 8
+cores, of which 4 min 16 s for the check: pytest, Magic's DRC and the five `signoff run`s side by side (27
+CPU-minutes). Every configuration ended SIGNOFF PASS, and the datasheet's tables and plots drawn from it were
+the same as those from the run of 1eef380, as only documents changed between the two. The benches' time and what
+cut it are in `doc/notes/bench-run-time.md`.
 
 ## Layout of the project
 
