@@ -13,8 +13,8 @@ setup:
 	$(PYTHON) -m pip install --no-cache-dir -q numpy pytest matplotlib gdstk pyyaml
 
 # LAYOUT
-# Each drawn block has a function in layout/celgm_layout.py. Its device cells come from the
-# kit's PCells at the sizes in its SPICE subcircuit.
+# Each drawn block has its file in layout/, which draws it with the rows of layout/rows.py. Its
+# device cells come from the kit's PCells at the sizes in its SPICE subcircuit.
 LAYOUT_BLOCKS = startup ota bank core
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
@@ -28,8 +28,8 @@ build/gds/devices/celgm_%.gds: spice/celgm_%.spice scripts/pcells.py layout/netl
 	mkdir -p $(@D)/tmp_$*
 	TMPDIR=$(abspath $(@D)/tmp_$*) $(KLAYOUT) -r scripts/pcells.py -rd spice=$< -rd out=$@
 
-build/gds/celgm_%.gds: build/gds/devices/celgm_%.gds spice/celgm_%.spice layout/celgm_layout.py layout/netlist.py
-	$(PYTHON) layout/celgm_layout.py $* --out $@
+build/gds/celgm_%.gds: build/gds/devices/celgm_%.gds spice/celgm_%.spice layout/%.py layout/draw.py layout/rows.py layout/netlist.py
+	$(PYTHON) layout/draw.py $* --out $@
 
 magic-drc: layout
 	sh scripts/magic_drc.sh $(LAYOUT_BLOCKS:%=build/gds/celgm_%.gds)

@@ -51,7 +51,7 @@ let tail = op1.tail
 wrdata gmr_ac.txt gm_ac tail
 
 * The client's gm comes from its +-1 mV gate step in codes 7 and 8.
-save xdut.xtest.da xdut.xtest.db xdut.s7 xdut.a xdut.b tail_i1 client_ga client_gb r0 vam_testi#branch vclient_da#branch vclient_db#branch vam_tail_i1#branch vam_tail_i2#branch vam_tail_q1#branch vam_tail_q2#branch vam_dac_i#branch vam_dac_q#branch
+save xdut.da xdut.db xdut.s7 xdut.a xdut.b tail_i1 client_ga client_gb r0 vam_testi#branch vclient_da#branch vclient_db#branch vam_tail_i1#branch vam_tail_i2#branch vam_tail_q1#branch vam_tail_q2#branch vam_dac_i#branch vam_dac_q#branch
 tran 10n 48.2u 0 100n
 let i_testi = i(vam_testi)
 let i_tail_i1 = i(vam_tail_i1)
@@ -60,8 +60,8 @@ let i_tail_q1 = i(vam_tail_q1)
 let i_tail_q2 = i(vam_tail_q2)
 let i_dac_i = i(vam_dac_i)
 let i_dac_q = i(vam_dac_q)
-let v_drain_a = v(xdut.xtest.da)
-let v_drain_b = v(xdut.xtest.db)
+let v_drain_a = v(xdut.da)
+let v_drain_b = v(xdut.db)
 let v_tail = v(xdut.s7)
 let v_ab = v(xdut.a) - v(xdut.b)
 let v_client_in = v(client_ga) - v(client_gb)

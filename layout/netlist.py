@@ -7,9 +7,10 @@ PCELLS = {
     "sg13_lv_nmos": "nmos",
     "sg13_lv_pmos": "pmos",
     "rppd": "rppd",
+    "rhigh": "rhigh",
     "cap_cmim": "cmim",
 }
-TERMINALS = {"nmos": 4, "pmos": 4, "rppd": 3, "cmim": 2}
+TERMINALS = {"nmos": 4, "pmos": 4, "rppd": 3, "rhigh": 3, "cmim": 2}
 
 
 class Device:

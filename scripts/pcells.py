@@ -14,7 +14,7 @@ for device in devices:
     params = {"w": f"{micron(device.w)}u", "l": f"{micron(device.l)}u"}
     if device.pcell in ("nmos", "pmos"):
         params["ng"] = device.ng
-    if device.pcell == "rppd":
+    if device.pcell in ("rppd", "rhigh"):
         params["b"] = 0
     wanted[device.cell] = (device.pcell, params)
 for tap, size in TAPS.items():

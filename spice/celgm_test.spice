@@ -2,6 +2,7 @@
 + pin1 pin2 pin3 pin4 pin5 pin6 pin1_n pin2_n pin3_n pin4_n pin5_n pin6_n
 + tst1 tst2 tst3 tst4 tst5 tst6 tst1_n tst2_n tst3_n tst4_n tst5_n tst6_n
 + rep rep_n dump dump_n fwd fwd_n rev rev_n ref ref_n step step_n active active_n
++ da db lev target vgt keep keep_n
 
 * OUTPUT MUX
 Xpin1n s1 pin1 tail_i1 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.8p ad=1.8p ps=11.44u pd=11.44u   ; 10 mV at 37 uA slow and hot; its leakage from the pin sets most of the power-down current
@@ -57,7 +58,6 @@ Xrepp da rep_n testi vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=5.12p ad=5.12p ps=34.
 * drain A, so while codes 7 and 8 are read both drains sit at TESTI and move together,
 * and the pair splits its tail as the modulator's pairs do with their drains held.
 Xdumpa da dump_n vdd vdd sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 25 mV drop at 10 uA, short to cut in PD
-Xfollow vdd vss da db db lev keep keep_n celgm_follow
 
 * POLARITY
 Xfwdan ga fwd vgt vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; no DC current, small
@@ -124,7 +124,6 @@ Xfeed9 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68
 Xfeed10 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Xfeed11 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Xfeed12 vgt pg vdd vdd sg13_lv_pmos w=10u l=4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-Xservo vdd vss lev s7 target vgt keep keep_n celgm_servo
 
 * IDLE LEVEL
 * While idle, vgt sits at vdd and carries the step string's I_core, and the pair runs as a

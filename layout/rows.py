@@ -1,4 +1,3 @@
-import argparse
 import json
 import math
 import os
@@ -85,6 +84,9 @@ LEAD_PITCH = 3.0                                      # top plate lead to bottom
 PLATE_GAP = RULES["Mn_f"]                             # bottom plates are wide Metal5 (M5.f)
 
 
+RESISTORS = ("rppd", "rhigh")
+
+
 def snap(value):
     return round(round(value / 0.005) * 0.005, 3)
 
@@ -149,14 +151,14 @@ class Block:
         if unknown:
             raise SystemExit(f"{self.name}: no device {', '.join(unknown)} in the subcircuit")
         models = {self.devices[name].pcell for name in parts} | ({kind} if kind else set())
-        if models == {"nmos", "rppd"}:
-            models = {"nmos"}                         # both on the substrate
-        if len(models) != 1 or not models <= {"nmos", "pmos", "rppd", "cmim"}:
-            raise SystemExit(f"{self.name}: a row holds one kind of MOS, rppd or cmim, not {sorted(models)}")
+        if len(models) > 1 and models <= {"nmos", *RESISTORS}:
+            models = {"nmos"} if "nmos" in models else {"rppd"}   # all on the substrate
+        if len(models) != 1 or not models <= {"nmos", "pmos", "cmim", *RESISTORS}:
+            raise SystemExit(f"{self.name}: a row holds one kind of MOS, resistor or cmim, not {sorted(models)}")
         kind = models.pop()
         if kind == "cmim" and len(parts) != len(names):
             raise SystemExit(f"{self.name}: a cmim row has no taps or dummies")
-        if set(flip) - set(parts) or any(self.devices[name].pcell != "rppd" for name in flip):
+        if set(flip) - set(parts) or any(self.devices[name].pcell not in RESISTORS for name in flip):
             raise SystemExit(f"{self.name}: flip names resistors of the row, not {sorted(flip)}")
         if shared and not self.rows:
             raise SystemExit(f"{self.name}: the first row has no row below to share tracks with")
@@ -178,7 +180,7 @@ class Block:
             cell = self.cell(device.cell)
             if device.pcell == "cmim":
                 self.plate(cell)
-            if device.pcell == "rppd" and lying:
+            if device.pcell in RESISTORS and lying:
                 cell = self.lying(cell)
             entries.append((name, device, cell))
 
@@ -197,7 +199,7 @@ class Block:
                 cursor = start + right - left
             x, edge = start - left, start + right - left
             # Actives line up on the baseline; a resistor's or capacitor's outline starts there
-            if device is not None and device.pcell in ("rppd", "cmim"):
+            if device is not None and device.pcell in ("cmim", *RESISTORS):
                 y = -bottom
             else:
                 y = -extent(cell.get_polygons(layer=ACTIV[0], datatype=ACTIV[1]))[1]
@@ -207,7 +209,7 @@ class Block:
             if device is None:
                 metal = extent(cell.get_polygons(layer=METAL1[0], datatype=METAL1[1]))
                 row.terminals.append((bulk, x + (metal[0] + metal[2]) / 2, y + metal[3], 1))
-            elif device.pcell == "rppd":
+            elif device.pcell in RESISTORS:
                 self.resistor(row, device, cell, x, y, name in flip)
             elif device.pcell == "cmim":
                 self.mim(row, device, cell, x, y)
@@ -485,115 +487,3 @@ class Block:
         rectangle(cell, METAL1, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
         half = RULES["V1_a"] / 2
         rectangle(cell, VIA1, x - half, y - half, x + half, y + half)
-
-
-# BLOCKS
-def startup(block):
-    block.row(["tap", "Xmk3", "Xmkc", "Xmk2", "tap"], gates="up")
-    block.row(["tap", "Xmclr", "Xmk1", "tap"])
-    block.row(["tap", "Xms", "Xmsc", "Xsenseup", "Xmi", "Xmic", "tap"])
-
-
-def ota(block):
-    block.row(["tap", "Xmf", "Xmt_1", "Xmt_2", "Xmt_3", "tap"])
-    # Input pair common-centroid over two rows, a tap in the middle of each for LU.b
-    block.row(["tap", "dummy", "Xmin1_1", "Xmin2_1", "tap", "Xmin2_2", "Xmin1_2", "dummy", "tap"])
-    block.row(["tap", "dummy", "Xmin2_3", "Xmin1_3", "tap", "Xmin1_4", "Xmin2_4", "dummy", "tap"], gates="up")
-    block.row(["tap", "Xml1", "Xml2", "tap"], gates="down")
-    block.row(["tap", "Xmh", "Xtailup", "Xfootup", "Xtxup", "Xtyup", "Xd1up", "tap"])
-
-
-def bank(block):
-    # Sink k's four units sit at (c, r) and (8 - c, 3 - r) of a 9 by 4 array, so every sink
-    # shares the centroid of the reference's column and a linear gradient cancels for each
-    order = [[1, 2, 3, 4, "r", 5, 6, 7, 8],
-             [5, 6, 7, 8, "r", 1, 2, 3, 4]]
-    order += [list(reversed(line)) for line in reversed(order)]
-    units = []
-    count = {}
-    for line in order:
-        names = []
-        for sink in line:
-            count[sink] = count.get(sink, 0) + 1
-            names.append(f"Xnr_{count[sink]}" if sink == "r" else f"Xn{sink}_{count[sink]}")
-        units.append(names)
-    cascodes = ["Xc1", "Xc2", "Xc3", "Xc4", "Xcr", "Xc5", "Xc6", "Xc7", "Xc8"]
-    pitch = max(block.width(name) for name in units[0] + cascodes) + DEVICE_GAP
-    slots = len(cascodes) + 2
-
-    block.row(["Xcf1", "Xcf2"])
-    block.row(["Xcf3", "Xcf4"], gates="up", shared=True)
-
-    # SINK UNITS AND CASCODES
-    # A row of substrate taps under and over every pair of rows, because the ends of a
-    # 60 um row are out of LU.b's reach from its centre
-    block.row(["tap"] * slots, kind="nmos", pitch=pitch)
-    block.row(["dummy", *units[0], "dummy"], gates="up", pitch=pitch, shared=True)
-    block.row(["dummy", *units[1], "dummy"], pitch=pitch, shared=True)
-    block.row(["tap"] * slots, kind="nmos", pitch=pitch, shared=True)
-    block.row(["dummy", *cascodes, "dummy"], pitch=pitch, shared=True)
-    block.row(["tap"] * slots, kind="nmos", pitch=pitch, shared=True)
-    block.row(["dummy", *units[2], "dummy"], gates="up", pitch=pitch, shared=True)
-    block.row(["dummy", *units[3], "dummy"], pitch=pitch, shared=True)
-    block.row(["tap"] * slots, kind="nmos", pitch=pitch, shared=True)
-
-    # BIAS, CUTS AND FEED
-    block.row(["tap", "Xsn", "Xcb", "Xnb", "Xrf1", "Xrf2", "Xrf3", "Xrf4", "Xdn", "Xdc", "Xfdoff", "tap"],
-              flip=("Xrf2", "Xrf4"))
-    block.row(["tap", "Xpf1", "Xpf2", "Xpf3", "Xpf4", "Xpb1", "tap", "Xpb2", "Xpf5", "Xpf6", "Xpf7",
-               "Xpf8", "Xhb", "Xhbup", "Xsp", "tap"], shared=True)
-
-
-def core(block):
-    resistors = [f"Xrs{index}" for index in range(1, 11)]
-    nulling = [f"Xrz{index}" for index in range(1, 11)]
-    # Every other unit turned over, so each net between two units has one track
-    block.row(nulling, flip=nulling[1::2])
-    block.row(["Xcc1", "Xcc2"], gates="up", shared=True)
-    block.row(["Xca1", "Xca2", "Xca3", "Xca4"])
-    block.row(["Xca5", "Xca6", "Xca7", "Xca8"])
-    block.row(["tap", *resistors, "tap", "Xmf", "Xma", "tap"], flip=resistors[0::2])
-
-    # M1's two units at the centre of six rows of three units, mirrored in pairs
-    def unit(name):
-        return [f"{name}_{index}" for index in range(1, 10)]
-
-    m2 = iter(f"Xm2_{index}" for index in range(1, 17))
-    grid = [[f"Xm1_{row - 1}" if (row, column) in ((2, 1), (3, 1)) else next(m2) for column in range(3)]
-            for row in range(6)]
-    for index, names in enumerate(grid):
-        block.row(["tap", "dummy", *unit(names[0]), "tap", *unit(names[1]), "tap", *unit(names[2]), "dummy", "tap"],
-                  gates="up" if index % 2 else "down", shared=index % 2 == 1)
-
-    # MP1 and MP2 common-centroid over two rows, a tap in the middle of each for LU.b
-    first, second = [f"Xmp1_{index}" for index in range(1, 9)], [f"Xmp2_{index}" for index in range(1, 9)]
-    block.row(["tap", "dummy", first[0], second[0], second[1], first[1], "tap",
-               first[2], second[2], second[3], first[3], "dummy", "tap"], gates="down")
-    block.row(["tap", "dummy", second[4], first[4], first[5], second[5], "tap",
-               second[6], first[6], first[7], second[7], "dummy", "tap", "Xmvp", "Xaup", "Xbup", "tap"])
-
-
-BLOCKS = {"startup": startup, "ota": ota, "bank": bank, "core": core}
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("block", choices=sorted(BLOCKS))
-    parser.add_argument("--spice", help="default spice/celgm_BLOCK.spice")
-    parser.add_argument("--devices", help="device cells, default build/gds/devices/celgm_BLOCK.gds")
-    parser.add_argument("--out", help="default build/gds/celgm_BLOCK.gds")
-    arguments = parser.parse_args()
-    name = f"celgm_{arguments.block}"
-    block = Block(name, arguments.spice or f"spice/{name}.spice",
-                  arguments.devices or f"build/gds/devices/{name}.gds")
-    BLOCKS[arguments.block](block)
-    library = block.build()
-    out = Path(arguments.out or f"build/gds/{name}.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(out)
-    (left, bottom), (right, top) = library.top_level()[0].bounding_box()
-    print(f"{out}: {right - left:.2f} x {top - bottom:.2f} um")
-
-
-if __name__ == "__main__":
-    main()

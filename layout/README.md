@@ -4,7 +4,7 @@ Each drawn block is built from the kit's PCells at the sizes in its SPICE subcir
 `spice/` reaches the GDS with `make layout` and no edit here. `scripts/pcells.py` runs once a block in KLayout
 (`klayout -zz`) and writes every distinct device of the subcircuit, plus a 1 um ptap1 and ntap1, as a flat cell
 named by its sizes (`pmos_w8_l2`, `nmos_w0p15_l10`, `rppd_w2_l5`, `pmos_w12_l2_ng3`, `cmim_w25_l25`) to
-`build/gds/devices/celgm_BLOCK.gds`. `layout/celgm_layout.py` reads those cells with gdstk, places them in rows,
+`build/gds/devices/celgm_BLOCK.gds`. `layout/draw.py BLOCK` reads those cells with gdstk, places them in rows,
 wires them in Metal1 and Metal2 and writes `build/gds/celgm_BLOCK.gds`. Layers come from the kit's `sg13g2.lyp`
 and wire sizes from the PCell library's rule table. Every shape is a rectangle.
 
@@ -17,31 +17,29 @@ and wire sizes from the PCell library's rule table. Every shape is a rectangle.
 
 ## Drawing a block
 
-A block is a function of the `Block` object, listed in `BLOCKS`. It names its rows from the bottom up, each as
+A block is a file `layout/BLOCK.py` with one function, `draw(block)`, of the `Block` object in `layout/rows.py`,
+which every block shares. It names its rows from the bottom up, each as
 the SPICE instance names left to right, with `tap` where the row's substrate or well tap goes and `dummy` where a
 dummy device goes:
 
 ```python
-def startup(block):
+def draw(block):
     block.row(["tap", "Xmk3", "Xmkc", "Xmk2", "tap"], gates="up")
     block.row(["tap", "Xmclr", "Xmk1", "tap"])
     block.row(["tap", "Xms", "Xmsc", "Xmi", "Xmic", "tap"])
-
-
-BLOCKS = {"startup": startup}
 ```
 
 Then the block is added to `LAYOUT_BLOCKS` in the Makefile, and `signoff/celgm_startup.toml` is copied for its own
 configuration. Every device of the subcircuit must be placed exactly once, and the script stops otherwise. Nets,
 ports and labels need no work in the function:
 
-- A row holds one kind: MOS and rppd on the substrate, PMOS, or cap_cmim. Its bulk net (the last net of each
+- A row holds one kind: NMOS, rppd and rhigh on the substrate, PMOS, or cap_cmim. Its bulk net (the last net of each
   device) must be one net, which its taps carry. PMOS rows get an NWell that reaches 1 um past the row.
 - A MOS has its gate contact on one side of the row (`gates="down"` by default, `"up"` for PMOS rows) and its
   source and drain strips leave on the other. Fingers (`ng`) alternate source and drain from the left.
 - A `dummy` is a copy of the nearest MOS of its row with every terminal on the bulk net. LVS drops it as a
   shorted device.
-- An rppd stands upright with its first net on the gate side. `flip` names resistors that are turned end for end,
+- A resistor (rppd or rhigh) stands upright with its first net on the gate side. `flip` names resistors that are turned end for end,
   so that a series chain can alternate and each net between two units lands on one side. In a row given
   `lying=True` the resistors run along the row with both ends away from the gate side.
 - Every net gets one Metal2 track on each side of each row where it has a terminal, and each terminal a straight
@@ -93,7 +91,7 @@ each output.
 The block's row in its own configuration and the LVS match are the test of a layout change. DRC alone does not
 see a short, because overlapping metal of two nets is one legal shape (`doc/notes/layout-jumper-short.md`). A
 scratch copy of the configuration under `build/` can point at a resized copy of the subcircuit, with
-`celgm_layout.py BLOCK --spice ... --devices ... --out ...`, to try a size change before the schematic takes it.
+`layout/draw.py BLOCK --spice ... --devices ... --out ...`, to try a size change before the schematic takes it.
 
 Magic extracts the body of every rppd as a net of its own, which signoff ties to ground through 1e15 ohm
 (`Rfloat`). The body's capacitance to the substrate therefore reaches neither end of the resistor in simulation

@@ -1,7 +1,7 @@
 # Mirrored rows of a common-centroid pair can't share tracks
 
 The OTA's input pair, drawn as dummy A B tap B A dummy over B A tap A B, and the core's MP1 and MP2 rows, drawn the
-same way, stopped `celgm_layout.py` with "rows 1 and 2 can't share tracks for ['d1', 'out']" (and for `a` and `b`
+same way, stopped `layout/rows.py` with "rows 1 and 2 can't share tracks for ['d1', 'out']" (and for `a` and `b`
 in the core) when the upper row was given `shared=True`.
 
 Cause: in a shared channel, where an upper stub of one net comes near a lower stub of another, the other's track

@@ -20,7 +20,7 @@ Fix:
 
 - The schematics split the large capacitors into plates of at most 30 um a side (Xcf1 to Xcf4 of 25 um in the
   bank, Xcc1 to Xcc4 of 22 um in the core), which clears Slt.c.
-- `layout/celgm_layout.py` redraws each cap_cmim's TopMetal1 to the outer vias plus 0.36 um (`plate()`), so it
+- `layout/rows.py` redraws each cap_cmim's TopMetal1 to the outer vias plus 0.36 um (`plate()`), so it
   lies inside the MIM. The top plate leaves through a TopVia2 and a 2 um TopMetal2 lead, which comes down past
   the MIM onto a TopMetal1 island 1.64 um (TM1.b) from the plate and on through TopVia1 and Via4 to Via1 to a
   Metal1 pad.

@@ -8,5 +8,5 @@ Cause: the ntap1 PCell draws its own nBuLay, 0.24 um around its active. The deck
 NWell wider than 3 um, 1 um inside the NWell's edge. The row's NWell ended at the ntap's own outline, so the two
 nBuLay shapes overlapped only in part and left slivers under 1 um wide.
 
-Fix: `layout/celgm_layout.py` draws each PMOS row's NWell 1 um past the row (`NWELL_MARGIN`). The grown nBuLay then
+Fix: `layout/rows.py` draws each PMOS row's NWell 1 um past the row (`NWELL_MARGIN`). The grown nBuLay then
 covers the ntap's own one completely. The next row is kept 1.5 um away (`ROW_GAP`) for NW.c and NBL.e.

@@ -8,5 +8,5 @@ Cause: rows were spaced by their tracks or by `ROW_GAP` (1.5 um), which was chos
 row. Each PMOS row draws its NWell 1 um past the row, so two PMOS rows need 2.62 um between them. With two
 tracks below Xmh's row and one above the load row the gap came to 2.52 um, and the two NWells were 0.52 um apart.
 
-Fix: `layout/celgm_layout.py` keeps two neighbouring PMOS rows at least `WELL_GAP` (twice `NWELL_MARGIN` plus
+Fix: `layout/rows.py` keeps two neighbouring PMOS rows at least `WELL_GAP` (twice `NWELL_MARGIN` plus
 NW.b) apart. Blocks with a single PMOS row, such as `celgm_startup`, are drawn as before.

@@ -13,4 +13,4 @@ stub (fd, down from x = 12.92 um) and Xdc's drain stub (vc, up from x = 13.10 um
 
 Fix: `build()` orders the nets of both rows so that where an upper stub of one net comes within 0.47 um (a via pad
 and M1.b) of a lower stub of another net, the other net's track lies lower. The two stubs then end before they
-meet. If no such order exists, `celgm_layout.py` stops and names the nets, and the row order has to change.
+meet. If no such order exists, `layout/rows.py` stops and names the nets, and the row order has to change.
