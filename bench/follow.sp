@@ -6,7 +6,6 @@
 Vsupply vdd 0 {vdd}
 Vss vss 0 0
 Vrun run vss {vdd}
-Vrun_n run_n vss 0
 
 * LEVEL DIODE ON ITS RESISTOR BIAS, AS IN THE TEST BLOCK
 Xbiasr1 vdd biasmid vss rhigh w=0.5u l=20u
@@ -33,7 +32,7 @@ Rswitch testi da 300
 Cdrain db vss 20f   ; wire and the off switches on drain B
 
 * FOLLOWER, OUTPUT ON OUTN
-Xdut vdd vss da db outn lev run run_n celgm_follow
+Xdut vdd vss da db outn lev run celgm_follow
 
 * TIAN PROBE: SERIES SOURCE FROM OUTN TO DB, CURRENT INTO OUTN
 Vprobe db outn dc 0 ac 0

@@ -5,7 +5,6 @@
 * SUPPLY AND CONTROLS
 Vsupply vdd 0 {vdd}
 Vss vss 0 0
-Vactive active vss {vdd}
 Vactive_n active_n vss 0
 
 * VP FROM MP1 AT THE CORE CURRENT
@@ -82,7 +81,7 @@ Xdiv11 div10 div11 vss rhigh w=0.5u l=35u
 Xdiv12 div11 vss vss rhigh w=0.5u l=35u
 
 * SERVO, OUTPUT ON OUTN
-Xdut vdd vss lev s7 target outn active active_n celgm_servo
+Xdut vdd vss lev s7 target outn active_n celgm_servo
 
 * TIAN PROBE: SERIES SOURCE FROM OUTN TO VGT, CURRENT INTO OUTN
 Vprobe vgt outn dc 0 ac 0

@@ -1,4 +1,4 @@
-.subckt celgm_follow vdd vss inp fb out lev run run_n
+.subckt celgm_follow vdd vss inp fb out lev run
 
 * OFF
 * The test block holds lev at vss while off. The amplifier's nodes are tied to vdd, so that no
@@ -31,10 +31,4 @@ Xms4 out gate vdd vdd sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.
 
 * COMPENSATION
 Xcm out gate cap_cmim w=18u l=18u   ; Miller, 0.5 pF, crossover 7 to 15 MHz
-
-* WIRE
-Cw_gate gate vss 3f
-Cw_d1 d1 vss 2f
-Cw_tail tail vss 2f
-Cw_foot foot vss 1f
 .ends

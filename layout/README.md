@@ -79,6 +79,8 @@ Slt.c on the TopMetal1. LVS still sees a cap_cmim of the drawn w and l, top plat
 | `celgm_ota` | power-down cut and the tail's three series devices, the input pair common-centroid over two rows (dummy A B, B A dummy, then dummy B A, A B dummy), mirror load, the power-down switch with its five ties |
 | `celgm_bank` | two rows of two 25 um filter plates facing each other, ptaps, two rows of sink units, ptaps, the nine cascodes, ptaps, two rows of sink units, ptaps, the NMOS cuts and bias with the filter's four rppd units, the feed and bias PMOS with the bias cut's tie |
 | `celgm_core` | the nulling resistor's ten units, the two Miller plates facing them, two rows of four plates on A, R_S with the power-down NMOS, six rows of three M1 or M2 units, MP1 and MP2 common-centroid over two rows, and Xmvp with the ties of A and B |
+| `celgm_servo` | two rows of two 22 um Miller plates facing each other, the mirror load with its dummies, Xmb, the shunt and its limiter with the nulling resistor lying at the end, the five ties, the PMOS input pair with its dummies in a well on the tail, the head cut beside the tail-bias pair with its dummies |
+| `celgm_follow` | the foot cut and the tail beside the input pair with its dummies, the mirror load with its dummies, the four ties, the four source fingers, the Miller plate |
 
 In the core, a unit of M1 or M2 is nine devices in one row. The six rows hold three units each, with M1's two
 units in the middle column of the two middle rows, so M1 and M2 have one centroid. Every other unit of R_S and of
