@@ -15,7 +15,7 @@ setup:
 # LAYOUT
 # Each drawn block has its file in layout/, which draws it with the rows of layout/rows.py. Its
 # device cells come from the kit's PCells at the sizes in its SPICE subcircuit.
-LAYOUT_BLOCKS = startup ota bank core
+LAYOUT_BLOCKS = startup ota bank core servo follow
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: $(LAYOUT_BLOCKS:%=build/gds/celgm_%.gds)
