@@ -259,9 +259,12 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
    * - DR33
      - The drawn blocks' own rows read DC figures, which a capacitance-only extraction can't move.
      - minor
-     - Planned with the drawn blocks: each block's row reads a settling time, a unity-gain frequency, a phase
-       margin or a noise figure.
-     - not built yet; listed in ``signoff/pending`` (``drawn_block_rows``)
+     - Each block's first row now reads a figure that its drawn capacitance moves: the core's loop margin with a
+       lag-free stand-in for the OTA, the OTA's phase margin into the Miller capacitor, the injector's turn-off
+       once VP settles and the sinks' settling after release. Extracted against schematic at typical they read
+       65.5° and 65.6°, 67.6° and 68.6°, 13.6 ns and 10.4 ns, 0.651 µs and 0.641 µs. The two loop rows hold
+       each block alone to 45°, which the whole loop can't meet without (``doc/notes/block-loop-stand-in.md``).
+     - ``core_loop``, ``ota_unity``, ``startup_turnoff`` and ``bank_restart`` in the blocks' own configurations
    * - DR34
      - Two crossed runs stop on a time step too small at the client load's floating tail node.
      - minor

@@ -137,14 +137,22 @@ and the model; the tester procedure is `doc/tester.rst`.
 | core branch current from the whole IP's `.op` with no transient fallback, both temperature ends (project) | 10 µA | 12.9 µA (fast, −40 °C) | `op` |
 
 Each drawn block also has a configuration of its own, `signoff/celgm_BLOCK.toml`, with zero DRC errors in the
-kit's KLayout deck, an LVS match and one row on the extracted block, at typical, slow and fast:
+kit's KLayout deck, an LVS match and two rows on the extracted block, at typical, slow and fast. The first reads
+a figure that the drawn capacitance moves, the second a DC figure:
 
-| Block | Size | Row | Figure |
-|---|---|---|---|
-| `celgm_core` | 109.5 × 220.9 µm | branch current where V(A) = V(B), 12 to 40 µA | 17.6 to 24.9 µA |
-| `celgm_ota` | 66.9 × 59.6 µm | transconductance, at least 25 µS | 34.1 µS (fast) |
-| `celgm_startup` | 29.8 × 23.7 µm | injector current while the core runs, at most 10 nA | 4.6 nA (fast) |
-| `celgm_bank` | 76.0 × 190.6 µm | worst of eight outputs against their mean, at most 1% | 0% (no mismatch drawn) |
+| Block | Size | Row | Figure | Schematic, typical |
+|---|---|---|---|---|
+| `celgm_core` | 109.5 × 220.9 µm | loop phase margin with a lag-free OTA, at least 45° | 61.9° (fast); 65.5° typical | 65.6° |
+| | | branch current where V(A) = V(B), 12 to 40 µA | 17.6 to 24.9 µA | |
+| `celgm_ota` | 66.9 × 59.6 µm | phase margin from inp into 1.9 pF, at least 45° | 66.3° (slow); 67.6° typical | 68.6° |
+| | | transconductance, at least 25 µS | 34.1 µS (fast) | |
+| `celgm_startup` | 29.8 × 23.7 µm | injector below 1 µA after VP settles, at most 48 ns | 15.6 ns (fast); 13.6 ns typical | 10.4 ns |
+| | | injector current while the core runs, at most 10 nA | 4.6 nA (fast) | |
+| `celgm_bank` | 76.0 × 190.6 µm | sinks within 5% after run rises, at most 2 µs | 0.672 µs (fast); 0.651 µs typical | 0.641 µs |
+| | | worst of eight outputs against their mean, at most 1% | 0% (no mismatch drawn) | |
+
+Each first row takes its limit from the whole IP: the loop's 45° (`doc/notes/block-loop-stand-in.md`), the 2 µs
+restart, and for the injector the loop's time constant at its highest crossover, 3.3 MHz.
 
 `make magic-drc` runs Magic's full DRC on the four blocks, with 0 errors each. The four planted faults are
 caught, each by the row that it moves:
