@@ -1,8 +1,9 @@
-.subckt celgm_test vdd vss vp testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q s1 s2 s3 s4 s5 s6 s7 s8 run run_n
+.subckt celgm_test vdd vss vp testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q s1 s2 s3 s4 s5 s6 s7 s8 run_n
 + pin1 pin2 pin3 pin4 pin5 pin6 pin1_n pin2_n pin3_n pin4_n pin5_n pin6_n
 + tst1 tst2 tst3 tst4 tst5 tst6 tst1_n tst2_n tst3_n tst4_n tst5_n tst6_n
-+ rep rep_n dump dump_n fwd fwd_n rev rev_n ref ref_n step step_n active active_n
++ rep rep_n dump_n fwd fwd_n rev rev_n ref ref_n step step_n active active_n
 + da db lev target vgt keep keep_n
+* No device here uses run or dump, so they are not ports; the layout has nothing to label them on.
 
 * OUTPUT MUX
 Xpin1n s1 pin1 tail_i1 vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.8p ad=1.8p ps=11.44u pd=11.44u   ; 10 mV at 37 uA slow and hot; its leakage from the pin sets most of the power-down current
@@ -140,9 +141,20 @@ Xvgttopoff vgttop run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps
 * keep rises with active and falls about 1.3 us after it, so the feed and the servo stay on
 * while the rising target takes vgt up to vdd.
 Xstayon stay active_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; charges in a few ns
-Xstayr1 stay staymid vss rhigh w=0.5u l=150u   ; 980 kOhm with 2 pF into active, about 1.3 us to the inverter's threshold
-Xstayr2 staymid active vss rhigh w=0.5u l=150u
-Xstayc stay vss cap_cmim w=36u l=36u   ; 2 pF
+* Each 150 um resistor is drawn as four 37.5 um units in series, so that they stand upright in the
+* divider's row, and the 2 pF as four 18 um plates, because Magic allows 30 um a side.
+Xstayr1_1 stay stay1 vss rhigh w=0.5u l=37.5u   ; 980 kOhm with 2 pF into active, about 1.3 us to the inverter's threshold
+Xstayr1_2 stay1 stay2 vss rhigh w=0.5u l=37.5u
+Xstayr1_3 stay2 stay3 vss rhigh w=0.5u l=37.5u
+Xstayr1_4 stay3 staymid vss rhigh w=0.5u l=37.5u
+Xstayr2_1 staymid stay5 vss rhigh w=0.5u l=37.5u
+Xstayr2_2 stay5 stay6 vss rhigh w=0.5u l=37.5u
+Xstayr2_3 stay6 stay7 vss rhigh w=0.5u l=37.5u
+Xstayr2_4 stay7 active vss rhigh w=0.5u l=37.5u
+Xstayc_1 stay vss cap_cmim w=18u l=18u   ; 2 pF in all
+Xstayc_2 stay vss cap_cmim w=18u l=18u
+Xstayc_3 stay vss cap_cmim w=18u l=18u
+Xstayc_4 stay vss cap_cmim w=18u l=18u
 Xkeepn1 keep_n stay vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum inverters, they drive a few gates
 Xkeepp1 keep_n stay vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xkeepn2 keep keep_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -150,7 +162,10 @@ Xkeepp2 keep keep_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 
 * START DELAY
 * late rises 0.3 to 0.6 us after keep, once the feed carries the string, and falls with it.
-Xdelayr keep delay vss rhigh w=0.5u l=150u   ; 490 kOhm with 1 pF, 0.3 to 0.6 us
+Xdelayr_1 keep delay1 vss rhigh w=0.5u l=37.5u   ; 490 kOhm with 1 pF, 0.3 to 0.6 us, in four units as the linger's
+Xdelayr_2 delay1 delay2 vss rhigh w=0.5u l=37.5u
+Xdelayr_3 delay2 delay3 vss rhigh w=0.5u l=37.5u
+Xdelayr_4 delay3 delay vss rhigh w=0.5u l=37.5u
 Xdelayc delay vss cap_cmim w=26u l=26u   ; 1 pF
 Xdelayoff delay keep_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; clears in a few ns
 Xlaten1 late_n delay vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; minimum inverters, they drive a few gates
@@ -180,7 +195,10 @@ Xdiv12 div11 divbot vss rhigh w=0.5u l=35u
 Xdivcut divbot active vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; a few kOhm against the divider's 1.3 MOhm
 Xdivpd divbot run_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; power-down: the divider and drain A to vss
 Xcodenine div8 ref vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; code 9: three eighths of drain A
-Xtargetc target vss cap_cmim w=36u l=36u   ; 2 pF with the divider's 320 kOhm
+Xtargetc_1 target vss cap_cmim w=18u l=18u   ; 2 pF with the divider's 320 kOhm, four plates as the linger's
+Xtargetc_2 target vss cap_cmim w=18u l=18u
+Xtargetc_3 target vss cap_cmim w=18u l=18u
+Xtargetc_4 target vss cap_cmim w=18u l=18u
 
 * AMPLIFIER BIAS
 * A resistor from the supply, not a VP copy, because switching VP fingers on and off
@@ -191,23 +209,4 @@ Xbiasr2 biasmid lev vss rhigh w=0.5u l=20u
 Xlevel lev lev vss vss sg13_lv_nmos w=0.75u l=1u as=0.255p ad=0.255p ps=2.18u pd=2.18u   ; as the follower's tail
 Xlevoff lev keep_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; idle: tails off
 
-* WIRE
-Cw_vgt vgt vss 5f
-Cw_vgb vgb vss 5f
-Cw_ga ga vss 5f
-Cw_gb gb vss 5f
-Cw_da da vss 5f
-Cw_db db vss 5f
-Cw_lev lev vss 3f
-Cw_target target vss 3f
-Cw_nf nf vss 3f
-Cw_pg pg vss 5f
-Cw_late late vss 3f
-Cw_late_n late_n vss 3f
-Cw_keep keep vss 3f
-Cw_keep_n keep_n vss 3f
-Cw_nsw nsw vss 2f
-Cw_ldg ldg vss 2f
-Cw_vgttop vgttop vss 2f
-Cw_divbot divbot vss 2f
 .ends celgm_test

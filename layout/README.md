@@ -79,12 +79,15 @@ Slt.c on the TopMetal1. LVS still sees a cap_cmim of the drawn w and l, top plat
 | `celgm_ota` | power-down cut and the tail's three series devices, the input pair common-centroid over two rows (dummy A B, B A dummy, then dummy B A, A B dummy), mirror load, the power-down switch with its five ties |
 | `celgm_bank` | two rows of two 25 um filter plates facing each other, ptaps, two rows of sink units, ptaps, the nine cascodes, ptaps, two rows of sink units, ptaps, the NMOS cuts and bias with the filter's four rppd units, the feed and bias PMOS with the bias cut's tie |
 | `celgm_core` | the nulling resistor's ten units, the two Miller plates facing them, two rows of four plates on A, R_S with the power-down NMOS, six rows of three M1 or M2 units, MP1 and MP2 common-centroid over two rows, and Xmvp with the ties of A and B |
+| `celgm_test` | the linger's four plates and the delay plate, the target's four plates facing them, the divider, linger, delay and bias resistors with the divider's switches and the logic's NMOS, the logic's, cut, dump and polarity PMOS with Xrepp, the replica pair over two rows (dummy A B A B A dummy, then dummy B A B A B dummy) with R_t, the code 9 load, the feed's copies and diode and the polarity NMOS beside it, the feed's twelve fingers and three diodes, the mux NMOS and PMOS on one shared channel with the step and reference switches first, and Xcopy alone at the top |
 
 In the core, a unit of M1 or M2 is nine devices in one row. The six rows hold three units each, with M1's two
 units in the middle column of the two middle rows, so M1 and M2 have one centroid. Every other unit of R_S and of
 the nulling resistor is flipped. In the bank the four units of each sink and of the reference sit at (c, r) and
 (8 − c, 3 − r) of a 9 by 4 array, so every sink shares the reference's centroid and a linear gradient cancels for
-each output.
+each output. In the test block the replica pair has five units a side, which two rows of five can't
+share exactly: the checkerboard gives both sides one centroid along the rows, and puts them a fifth of the row
+pitch apart across them.
 
 ## Checking a block
 
@@ -106,3 +109,4 @@ capacitors in the extracted netlist:
 | `celgm_ota` | 66.9 um x 59.6 um | 0, 0 | match | 300 fF |
 | `celgm_bank` | 76.0 um x 190.6 um | 0, 0 | match | 1001 fF |
 | `celgm_core` | 109.5 um x 220.9 um | 0, 0 | match | 991 fF |
+| `celgm_test` | 115.8 um x 245.0 um | 0, 0 | match | 1835 fF |
