@@ -263,8 +263,11 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
        lag-free stand-in for the OTA, the OTA's phase margin into the Miller capacitor, the injector's turn-off
        once VP settles and the sinks' settling after release. Extracted against schematic at typical they read
        65.5° and 65.6°, 67.6° and 68.6°, 13.6 ns and 10.4 ns, 0.651 µs and 0.641 µs. The two loop rows hold
-       each block alone to 45°, which the whole loop can't meet without (``doc/notes/block-loop-stand-in.md``).
-     - ``core_loop``, ``ota_unity``, ``startup_turnoff`` and ``bank_restart`` in the blocks' own configurations
+       each block alone to 45°, a condition that the whole loop needs but that does not budget it
+       (``doc/notes/block-loop-stand-in.md``). The blocks drawn in the same step got such rows from the start:
+       the servo's and the follower's loop margins, and the test block's wake time into code 7.
+     - ``core_loop``, ``ota_unity``, ``startup_turnoff``, ``bank_restart``, ``servo``, ``follow`` and
+       ``test_block`` in the blocks' own configurations
    * - DR34
      - Two crossed runs stop on a time step too small at the client load's floating tail node.
      - minor
@@ -307,7 +310,9 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
    * - DR40
      - The planted layout faults stop applying once the layout script is split into one file a block.
      - minor
-     - Planned: both patches are regenerated in the change that splits the script.
+     - Both patches were regenerated in the change that split the script into ``layout/rows.py`` and one file a
+       block. ``dummy_drain`` now patches the rows module and ``rs_unit_short`` the core's file. The split itself
+       left the four drawn blocks' GDS unchanged, which KLayout's layout comparison confirmed shape for shape.
      - the bank's and ``celgm``'s fault items
    * - DR41 to DR45
      - Flattening gm·R over PVT: M1 must move to about three times the client's density by its unit count,

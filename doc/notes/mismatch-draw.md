@@ -23,3 +23,8 @@ Fix: none yet. The row stays at 1% over its 30 samples and is listed in `signoff
 against that scatter needs σ near 0.7%, and the largest share is M1's (0.54% by the model). M1 becomes three units
 at three times the client's density in the step that flattens gm·R over PVT, which lowers that share by about a
 fifth, so the margin is taken there.
+
+Once the test block, the servo and the follower were drawn and extracted, the row's 30 samples read 1.110% and the
+same deck over 300 samples 0.791% (`signoff sim ... --samples 300` on commit de4fc67). The ten blocks of 30 read
+1.110, 0.683, 0.555, 0.655, 0.681, 0.946, 0.844, 0.921, 0.668 and 0.732%, each within 0.07% of the earlier
+run's block, so the row's own seeds still fall on the high one.
