@@ -11,9 +11,8 @@ two codes. R_t is made of the same rppd unit as the product's resistance R, with
 and neither the absolute resistance nor the absolute current has to be known. The same pad reads each of the six
 outputs in codes 1 to 6.
 
-The figures here come from the CI sign-off run of commit c9bc357 on a clean clone, with the core, OTA, start-up
-and bank extracted (capacitance only) and the test block, the servo, the follower and the decoder's cells from their
-schematics. The drift over temperature and supply that the limits allow for comes from the model.
+The figures here come from the CI sign-off run of commit ae4e8f4 on a clean clone, with every analog block
+extracted (capacitance only) and the decoder's kit cells from their SPICE netlists. The drift over temperature and supply that the limits allow for comes from the model.
 
 Set-up
 ------
@@ -52,7 +51,7 @@ Sequence
 2. For each code in the order 7, 8, 9 and then 1 to 6: set TSEL, wait, and average TESTI's current over at
    least 2 µs. The wait is 10 µs after entering code 7, because the test block wakes there and its servo brings
    the replica pair's tail to its level over a few microseconds, and 2 µs after every other change of code. In
-   the ``gmr`` bench TESTI's current settles within 0.01% of its final value in 6.2 µs or less after
+   the ``gmr`` bench TESTI's current settles within 0.01% of its final value in 6.4 µs or less after
    each change of code (code 7 sets the figure, at fast, −40 °C), at every corner and temperature end.
 3. Compute gm·R = 22·(I7 − I8)/I9 and compare it and each current with the limits below.
 4. Assert PD and read the supply current after 20 µs.

@@ -51,7 +51,7 @@ transistors. Its ports are unbuffered and its 45 signal pins lie on its west edg
 controls, fed from a supply of its own. The copy draws the cells' own current but not the gate leakage of the
 switches that the real decoder drives, which the `shares` bench's split supplies put at 4 nA at the fast corner
 and 125 °C. The figures in this section come from the CI run
-named under Results (extracted core, OTA, start-up and bank), and the spread of gm·R from `make scan`.
+named under Results (every analog block extracted), and the spread of gm·R from `make scan`.
 
 The sizing of the core is in `doc/core_sizing.rst`, the review of the plan in `doc/design_review.rst`,
 the crossed corners in `doc/crossed_corners.md`, and each design failure met on the way in `doc/notes/`.
@@ -92,10 +92,11 @@ on entering code 7, so the first reading waits longer than the others (`doc/test
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit c9bc357. The four block configurations ended SIGNOFF
-PASS and `signoff/celgm.toml` SIGNOFF OPEN, with `gmr_mismatch` unmet and listed in `signoff/pending`. The core, OTA, start-up and bank are simulated from their
-extracted layouts (capacitance only), and the test block, the servo, the follower and the decoder's cells from
-their schematics. Where a row is judged at several corners, the figure is the worst one and the corner is named.
+The figures below come from the clean-clone CI run of commit ae4e8f4. The seven block configurations ended
+SIGNOFF PASS and `signoff/celgm.toml` SIGNOFF OPEN, with `gmr_mismatch` unmet and listed in `signoff/pending`.
+Every analog block (core, OTA, start-up, bank, test block, servo and follower) is simulated from its extracted
+layout (capacitance only), and the decoder's kit cells from their SPICE netlists. The wires between the blocks
+are still estimates until the macro is assembled. Where a row is judged at several corners, the figure is the worst one and the corner is named.
 The datasheet (`doc/datasheet.rst`) has every row with its run, the errors before trim, the outputs' compliance
 and the model; the tester procedure is `doc/tester.rst`.
 
@@ -109,25 +110,25 @@ and the model; the tester procedure is `doc/tester.rst`.
 | tester's read against the client (project) | ±1% | −0.37% (typical, 125 °C) | `gmr` |
 | replica tail voltage (project) | 0.38 V | 0.450 V (slow, −40 °C) | `gmr` |
 | replica drain A's V_DS (project) | 0.3 V | 0.321 V (slow, 125 °C) | `gmr` |
-| outputs' move while the test block wakes or idles (project) | 0.1% | 0.057% (fast, −40 °C) | `gmr` |
+| outputs' move while the test block wakes or idles (project) | 0.1% | 0.075% (fast, −40 °C) | `gmr` |
 | worst output against 20 µA | 2% | 0.15% | `top` |
 | worst output against the mean of six, both temperature ends | 1% | 0.28% (slow, 125 °C) | `top` |
 | start-up after the supply passes 1.08 V, both temperature ends | 2 µs | 0 µs at every corner (settled before t0); smallest final current 12.9 µA (fast, −40 °C) | `top` |
-| restart after power-down release (project) | 2 µs | 0.77 µs (fast) | `top` |
+| restart after power-down release (project) | 2 µs | 0.78 µs (fast) | `top` |
 | supply current, outputs included | 400 µA | 231 µA | `top` |
 | power-down supply current, fast corner | 2 µA | 1.35 µA | `top` |
 | decoder's share of it, through a copy (project) | 0.4 µA | 0.378 µA | `top` |
 | σ(ΔI/I), `tail_i1` against `dac_q` | 1.5% | 0.68% (30 samples) | `mismatch` |
-| σ(gm·R)/gm·R before trim (project) | 1% | **1.042% (30 samples), unmet**; 0.775% over 300 samples (`signoff sim`, commit cdf7cc3); model 0.77% (1,000 samples) | `mismatch`, `model` |
+| σ(gm·R)/gm·R before trim (project) | 1% | **1.110% (30 samples), unmet**; 0.791% over 300 samples (`signoff sim`, commit de4fc67); model 0.77% (1,000 samples) | `mismatch`, `model` |
 | output noise at 1 MHz | 10 pA/√Hz | 6.65 pA/√Hz | `noise` |
 | largest output noise from 0.1 to 10 MHz (project) | 10 pA/√Hz | 8.93 pA/√Hz | `noise` |
 | TESTI against the selected output, both temperature ends | 2% | 1.01% (slow, 125 °C, TESTI at 0.8 V) | `testi` |
 | OTA loop phase margin | 45° | 50.3° (fast, −40 °C) | `loop` |
 | OTA loop phase margin, each of 30 mismatch samples at fast, −40 °C (project) | 45° | 47.4° (sample 21) | `loop_mismatch` |
-| follower loop phase margin (project) | 45° | 58.4° (fast, 125 °C) | `follow` |
-| tail servo loop phase margin (project) | 45° | 83.5° (slow, 125 °C) | `servo` |
+| follower loop phase margin (project) | 45° | 57.7° (fast, 125 °C) | `follow` |
+| tail servo loop phase margin (project) | 45° | 83.0° (slow, 125 °C) | `servo` |
 | output compliance, within 1% of the current at 0.6 V (project) | 0.45 V | 0.317 V (slow, 125 °C) | `compliance` |
-| compliance margin under the next stage's pin voltage (project) | 20 mV | 37.8 mV (slow, 125 °C, the DAC outputs) | `compliance` |
+| compliance margin under the next stage's pin voltage (project) | 20 mV | 37.6 mV (slow, 125 °C, the DAC outputs) | `compliance` |
 | lowest modulator input common mode (project) | 0.9 V | 0.747 V (slow, 125 °C) | `compliance` |
 | line regulation (stretch) | 1% | 0.39% (fast) | `linereg` |
 | decoder bench and reset test, failures | 0 | 0 (2,338 vectors, 1,024 changes of code; the gate netlist also 0) | `logic` |
@@ -137,8 +138,10 @@ and the model; the tester procedure is `doc/tester.rst`.
 | core branch current from the whole IP's `.op` with no transient fallback, both temperature ends (project) | 10 µA | 12.9 µA (fast, −40 °C) | `op` |
 
 Each drawn block also has a configuration of its own, `signoff/celgm_BLOCK.toml`, with zero DRC errors in the
-kit's KLayout deck, an LVS match and two rows on the extracted block, at typical, slow and fast. The first reads
-a figure that the drawn capacitance moves, the second a DC figure:
+kit's KLayout deck, an LVS match and one or two rows on the extracted block, at typical, slow and fast. The first
+row reads a figure that the drawn capacitance moves, and the second, where there is one, a DC figure that no other
+row reads. The figures are from the same CI run. The schematic column is the bench at typical run with
+`signoff sim --schematic` while designing:
 
 | Block | Size | Row | Figure | Schematic, typical |
 |---|---|---|---|---|
@@ -150,11 +153,20 @@ a figure that the drawn capacitance moves, the second a DC figure:
 | | | injector current while the core runs, at most 10 nA | 4.6 nA (fast) | |
 | `celgm_bank` | 76.0 × 190.6 µm | sinks within 5% after run rises, at most 2 µs | 0.672 µs (fast); 0.651 µs typical | 0.641 µs |
 | | | worst of eight outputs against their mean, at most 1% | 0% (no mismatch drawn) | |
+| `celgm_test` | 115.8 × 245.0 µm | TESTI within 0.01% after entering code 7, at most 10 µs | 4.70 µs (typical) | 4.52 µs |
+| `celgm_servo` | 49.9 × 99.3 µm | servo loop phase margin, both temperature ends, at least 45° | 83.0° (slow, 125 °C) | 86.6° (27 °C; extracted 86.0°) |
+| `celgm_follow` | 25.7 × 62.3 µm | follower loop phase margin, both temperature ends, at least 45° | 57.7° (fast, 125 °C) | 60.6° (27 °C; extracted 59.9°) |
 
 Each first row takes its limit from the whole IP: the loop's 45° (`doc/notes/block-loop-stand-in.md`), the 2 µs
-restart, and for the injector the loop's time constant at its highest crossover, 3.3 MHz.
+restart, for the injector the loop's time constant at its highest crossover, 3.3 MHz, and for the test block the
+tester's 10 µs wait on entering code 7. With the test block drawn, the outputs move more on waking at fast,
+−40 °C (0.075% against 0.058% with its schematic) and within 0.015% of the schematic's figure at the other five
+corner and temperature points (`signoff sim` of `gmr` at each, `doc/notes/layout-test-vp-coupling.md`). The first
+drawing moved them by 0.29%, through VP's track beside the feed's gate line. The replica pair's five
+units a side can't share one centroid in two rows: both sides have one centroid along the rows and lie a fifth of
+the row pitch apart across them.
 
-`make magic-drc` runs Magic's full DRC on the four blocks, with 0 errors each. The four planted faults are
+`make magic-drc` runs Magic's full DRC on the seven blocks, with 0 errors each. The four planted faults are
 caught, each by the row that it moves:
 
 | Fault | Caught by |
@@ -170,6 +182,8 @@ and no row reads, splits the typical supply current into the blocks.
 ![gm·R against temperature](doc/gmr_temperature.png)
 
 ![Layout of the core](doc/layout_core.png)
+
+![Layout of the test block](doc/layout_test.png)
 
 The plots of `doc/` (gm·R against temperature, start-up, the noise spectrum and the mismatch histogram) are drawn
 by `scripts/plots.py` from that CI run's folders, and the datasheet's tables by `scripts/datasheet.py`
@@ -204,7 +218,7 @@ Other targets, none of them in CI:
 
 | Target | What it does |
 |---|---|
-| `make layout` | device cells from the kit's PCells and the GDS of the four drawn blocks, in `build/gds` |
+| `make layout` | device cells from the kit's PCells and the GDS of the seven drawn blocks, in `build/gds` |
 | `make magic-drc` | Magic's full DRC on the drawn blocks; fails on any error |
 | `make layout-png` | the layout pictures in `doc/` |
 | `make scan` | the core's K, replica size and R_S over 19 corners and crossings, the table of `doc/core_sizing.rst` |
@@ -214,22 +228,21 @@ Other targets, none of them in CI:
 | `make plots`, `make datasheet-tables` | the plots and generated tables of `doc/` from a finished sign-off run |
 
 CI runs `.ci/run`, which checks the tools, runs `make setup`, `make all` and `make check`, and prints
-`signoff/pending`. Its last run, of commit 14b61c3 on a clean clone with an empty HOME, took 5 min 44 s on 8
-cores: 35 s for the build, the decoder's flow included, and 5 min 8 s for the check (pytest, Magic's DRC and the
-five `signoff run`s side by side). The four block configurations ended SIGNOFF PASS and `signoff/celgm.toml`
-SIGNOFF OPEN on `gmr_mismatch` alone, with the same figures as the run of c9bc357 that the tables come from, as
-only the op bench's post script and its tests changed between the two. The run of c9bc357 took 7 min 22 s. The
-benches' time and what cut it are in `doc/notes/bench-run-time.md`.
+`signoff/pending`. Its last run, of commit ae4e8f4 on a clean clone with an empty HOME, took 8 min 23 s on 8
+cores: 45 s for the build, the decoder's flow and the seven layouts included, and 7 min 37 s for the check
+(pytest, Magic's DRC and the eight `signoff run`s side by side). The seven block configurations ended SIGNOFF
+PASS and `signoff/celgm.toml` SIGNOFF OPEN on `gmr_mismatch` alone. The benches' time and what cut it are in
+`doc/notes/bench-run-time.md`.
 
 ## Layout of the project
 
 | Folder | Content |
 |---|---|
-| `spice/` | one subcircuit a file: `celgm_core`, `celgm_ota`, `celgm_startup`, `celgm_bank`, `celgm_test`, `celgm_follow`, and the top `celgm` |
+| `spice/` | one subcircuit a file: `celgm_core`, `celgm_ota`, `celgm_startup`, `celgm_bank`, `celgm_test`, `celgm_servo`, `celgm_follow`, and the top `celgm` |
 | `rtl/` | the decoder in SystemVerilog and its make rules |
 | `model/` | the Python model: EKV relations, the fits and the celgm equations |
 | `flow/` | the OpenROAD-flow-scripts configuration of the decoder |
-| `layout/` | the gdstk script that places and wires the drawn blocks, with its own README |
+| `layout/` | one short file a drawn block, the rows module that places and wires them with gdstk, and its own README |
 | `bench/` | ngspice decks, one a bench, the loads of the outputs, and the decoder's Icarus bench in `bench/logic/` |
 | `scripts/` | gm/ID tables, the core scan, the bench figures, the model, logic and flow benches, the crossed corners, PCells, Magic's DRC, the decoder's flow, netlist conversion, plots and the datasheet's tables |
 | `signoff/` | the locked limits, the project's configurations and the pending list |
