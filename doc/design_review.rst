@@ -224,6 +224,9 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
        times faster and gave the same figures to the fifth digit. The model's block runs and its ``gmr`` deck
        run side by side, and ``make results`` builds in parallel and starts the flow first. The mismatch bench
        stays on ``.op`` and ``.ac``, and ``gmr`` shows that the ``.ac`` gm and the transient step agree.
+       With every analog block extracted the main job takes 2 min 21 s again, because the test block's coupling
+       capacitors triple the matrix factor time of each whole-IP deck; it is listed in ``signoff/pending``
+       (``results_time``, ``doc/notes/results-time-extracted-test.md``). CI takes 8 min 23 s.
      - ``gm_agreement``; ``make results`` and ``.ci/run`` timed from a clean clone (README)
    * - DR29
      - The lv loads table would leave the 3.3 V variant's tails out of compliance.

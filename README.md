@@ -211,7 +211,7 @@ On a fresh machine, these two commands do all of the set-up:
 
 | Command | What it does |
 |---|---|
-| `make setup results` | installs the Python packages, builds the decoder and the layouts, runs every bench at typical and 27 °C side by side and prints the table of figures (1 min 51 s and 10.0 CPU-minutes on 8 cores, in a clean clone of commit c9bc357 with an empty HOME, the build and the decoder's flow included) |
+| `make setup results` | installs the Python packages, builds the decoder and the layouts, runs every bench at typical and 27 °C side by side and prints the table of figures (2 min 21 s and 13.9 CPU-minutes on 8 cores, in a clean clone of commit ae4e8f4 with an empty HOME, the build and the decoder's flow included; over the plan's two minutes and listed in `signoff/pending`, `doc/notes/results-time-extracted-test.md`) |
 | `make setup check` | installs the Python packages, builds, runs the project's pytest tests and Magic's DRC, and then `signoff run` on every configuration in `signoff/`, side by side |
 
 Other targets, none of them in CI:
