@@ -20,17 +20,18 @@ Cause: the extracted coupling capacitors join nets that the schematic's grounded
 sparse matrix fills in and every factorisation of a whole-IP deck costs about three times as much. The time step
 and the iterations hardly change.
 
-The `mismatch` bench is the largest share of the main job. One sample took 17.5 s, of which 9.8 s went before
-the analysis, mostly in expanding the kit's mismatch expressions of every transistor (8.3 s), and 7.7 s in the
-`.op` and `.ac`.
+We then timed each `signoff sim` of a second `make results` in the same clone, with the build already made.
+The benches took 81 s on 8 cores and 617 CPU-seconds: `mismatch` 206 s on four cores, `testi` 102 s on two,
+`model` 73 s, `gmr` 62 s, `loop` 33 s, `top` 30 s, `op` 23 s, `linereg` 22 s, `compliance` 21 s, `shares` 19 s,
+`noise` 17 s and the rest under 2 s each. The decoder's flow alone takes 46 s, and the benches can't start before
+it ends, because every whole-IP deck simulates the routed decoder.
 
 Tried:
 
 - KLU in place of the default solver (`.options klu`) on the same `gmr` deck. It took many more time points and
   had not finished after 100 s, so it was stopped.
-- Better packing. The benches' CPU time spread over 8 cores after the 35 s build, with no core idle, still gives
-  2 min 12 s.
+- Better packing. The flow's 46 s and the benches' 617 CPU-seconds over 8 cores with no core idle still give
+  2 min 3 s, before `make setup`.
 
-Not done: a mismatch deck without the routed decoder would expand about a third fewer transistors, but it gives
-every matched device of the IP a new draw, which moves `gmr_mismatch` for no design reason. The main job's time
+We have not found which of the test block's coupling capacitors add most of the fill-in. The main job's time
 stays listed in `signoff/pending` (`results_time`) until the cost is cut without losing coverage.
