@@ -127,7 +127,7 @@ and the model; the tester procedure is `doc/tester.rst`.
 | OTA loop phase margin, each of 30 mismatch samples at fast, −40 °C (project) | 45° | 47.4° (sample 21) | `loop_mismatch` |
 | follower loop phase margin (project) | 45° | 57.7° (fast, 125 °C) | `follow` |
 | tail servo loop phase margin (project) | 45° | 83.0° (slow, 125 °C) | `servo` |
-| output compliance, within 1% of the current at 0.6 V (project) | 0.45 V | 0.317 V (slow, 125 °C) | `compliance` |
+| output compliance, within 1% of the current at 0.6 V (project) | 0.45 V | 0.318 V (slow, 125 °C) | `compliance` |
 | compliance margin under the next stage's pin voltage (project) | 20 mV | 37.6 mV (slow, 125 °C, the DAC outputs) | `compliance` |
 | lowest modulator input common mode (project) | 0.9 V | 0.747 V (slow, 125 °C) | `compliance` |
 | line regulation (stretch) | 1% | 0.39% (fast) | `linereg` |
@@ -228,11 +228,13 @@ Other targets, none of them in CI:
 | `make plots`, `make datasheet-tables` | the plots and generated tables of `doc/` from a finished sign-off run |
 
 CI runs `.ci/run`, which checks the tools, runs `make setup`, `make all` and `make check`, and prints
-`signoff/pending`. Its last run, of commit ae4e8f4 on a clean clone with an empty HOME, took 8 min 23 s on 8
-cores: 45 s for the build, the decoder's flow and the seven layouts included, and 7 min 37 s for the check
+`signoff/pending`. Its last run, of commit ba25d25 on a clean clone with an empty HOME, took 9 min 29 s on 8
+cores: 56 s for the build, the decoder's flow and the seven layouts included, and 8 min 31 s for the check
 (pytest, Magic's DRC and the eight `signoff run`s side by side). The seven block configurations ended SIGNOFF
-PASS and `signoff/celgm.toml` SIGNOFF OPEN on `gmr_mismatch` alone. The benches' time and what cut it are in
-`doc/notes/bench-run-time.md`.
+PASS and `signoff/celgm.toml` SIGNOFF OPEN on `gmr_mismatch` alone, with the same figures as the run of ae4e8f4
+that the tables come from, which took 8 min 23 s; only documents and `signoff/pending` changed between the two.
+The benches' time and what cut it are in `doc/notes/bench-run-time.md` and
+`doc/notes/results-time-extracted-test.md`.
 
 ## Layout of the project
 
