@@ -226,7 +226,8 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
        stays on ``.op`` and ``.ac``, and ``gmr`` shows that the ``.ac`` gm and the transient step agree.
        With every analog block extracted the main job takes 2 min 21 s again, because the test block's coupling
        capacitors triple the matrix factor time of each whole-IP deck; it is listed in ``signoff/pending``
-       (``results_time``, ``doc/notes/results-time-extracted-test.md``). CI takes 8 min 23 s.
+       (``results_time``, ``doc/notes/results-time-extracted-test.md``). CI took 8 min 23 s and 9 min 29 s
+       in the clean-clone runs of ae4e8f4 and ba25d25.
      - ``gm_agreement``; ``make results`` and ``.ci/run`` timed from a clean clone (README)
    * - DR29
      - The lv loads table would leave the 3.3 V variant's tails out of compliance.
