@@ -1,10 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
-BENCHES = op top shares gmr testi mismatch noise rnoise loop follow servo linereg compliance model logic flow
+BENCHES = op top shares gmr testi mismatch noise rnoise loop follow servo servo_ip linereg compliance model logic flow
 
 .PHONY: all setup gmid scan test signoff check results crossed clean layout magic-drc layout-png plots datasheet-tables FORCE
 
-all: decode layout
+all: decode layout build/spice/celgm_servo_open.spice
 
 include rtl/decode.mk
 
@@ -40,6 +40,11 @@ layout-png: $(LAYOUT_BLOCKS:%=doc/layout_%.png)
 doc/layout_%.png: build/gds/celgm_%.gds scripts/layout_png.py
 	$(KLAYOUT) -r scripts/layout_png.py -rd gds=$< -rd out=$@
 
+# The top with the servo's output taken off vgt, for the probe of the servo_ip bench
+build/spice/celgm_servo_open.spice: spice/celgm.spice spice/celgm_servo.spice scripts/open_loop.py
+	$(PYTHON) scripts/open_loop.py spice/celgm.spice --cell spice/celgm_servo.spice --instance Xservo --port out \
+		--name celgm_servo_open --out $@
+
 gmid:
 	$(PYTHON) scripts/gmid.py --out build/gmid
 
@@ -70,7 +75,7 @@ check: test magic-drc signoff
 # the table of figures. The 30 mismatch samples take four cores, and the long benches start
 # first. A missed row shows in the table; a bench that leaves no table fails the target.
 # loop_mismatch is left out, because its row is held at fast, -40 C alone and its 30 samples
-# at typical would only lengthen the run.
+# at typical would only lengthen the run. For the same reason servo_ip runs without its samples.
 RESULTS_CORES ?= 8
 RESULTS_DIR ?= build/results
 RESULTS_FIRST = noise flow model mismatch gmr testi top compliance
@@ -90,7 +95,8 @@ results:
 
 results-%: FORCE
 	@$(SIGNOFF) sim signoff/celgm.toml $* --corner typ --at temp=27 --out $(RESULTS_DIR)/$* \
-		-j $(if $(filter mismatch,$*),4,$(if $(filter testi,$*),2,1)) >$(RESULTS_DIR)/$*.log 2>&1; \
+		-j $(if $(filter mismatch,$*),4,$(if $(filter testi,$*),2,1)) $(if $(filter servo_ip,$*),--samples 0) \
+		>$(RESULTS_DIR)/$*.log 2>&1; \
 	if [ "$*" = shares ]; then grep -q '^shares typ' $(RESULTS_DIR)/shares.log; else test -f $(RESULTS_DIR)/$*/spec/table.md; fi || \
 		{ echo "results: $* printed no figures, see $(RESULTS_DIR)/$*.log" >&2; exit 1; }; \
 	! grep -q "gave no value\|not measured" $(RESULTS_DIR)/$*/spec/table.md $(RESULTS_DIR)/$*.log 2>/dev/null || \
