@@ -36,6 +36,9 @@ Rtsel0 tsel0_drive tsel0 1k
 
 Xdut vdd vss pd tsel3 tsel2 tsel1 tsel0 testi tail_i1 tail_i2 tail_q1 tail_q2 dac_i dac_q servo_out vgt celgm_servo_open
 
+* Without the nodeset, gmin stepping found the unpowered state at slow, -40 C in code 7
+.nodeset v(xdut.vp)={vdd-0.5} v(xdut.a)=0.45 v(xdut.b)=0.45 v(xdut.xbank.nr)=0.27 v(xdut.xbank.vnb)=0.27 v(xdut.xbank.vc)=0.42
+
 * TIAN PROBE: SERIES SOURCE FROM THE SERVO'S OUTPUT TO VGT, CURRENT INTO THE OUTPUT
 Vprobe vgt servo_out dc 0 ac 0
 Iprobe vss servo_out dc 0 ac 0

@@ -271,7 +271,10 @@ the tail at seven twelfths of drain A (``doc/notes/replica-tail-servo.md``): a P
 tail with a rhigh divider of drain A and drives a shunt on the pair's gate level, so the tail no longer follows the
 NMOS threshold. The divider hangs from drain A, which sits at vdd in code 9, so its current adds nothing to I9 and
 cancels in I7 − I8 but for 0.1% of it. Drain A's V_DS is then five twelfths of drain A, 0.321 V at the worst
-point of the CI run of commit 1eef380, and the servo's own loop has 83.5° of phase margin or more.
+point of the CI run of commit 1eef380, and the servo's own loop in code 7 has 83.5° of phase margin or more. The
+servo's shunt sinks what the feed's 1.5 I_core leaves after the string's I_core, and in code 9, where s8 leaves
+the string, a load of seven of nd's units takes the string's place, so that the shunt keeps its current and the
+loop its margin (``doc/notes/servo-code9-load.md``).
 
 Noise
 -----

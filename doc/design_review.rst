@@ -339,3 +339,8 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
      - Planned for the step that flattens gm·R: the model states σ of the read against a client, checked once
        against a few mismatch samples of ``gmr``.
      - not built yet; listed in ``signoff/pending`` (``gmr_flat``)
+   * - DR48
+     - In code 9 the tail servo had 39.4° at slow, −40 °C, and 7 of 30 mismatch samples had no margin.
+     - serious
+     - The code-9 load is seven of nd's units, so the shunt keeps its code-7 current.
+     - ``servo_code9``, ``servo_code9_mismatch``

@@ -19,13 +19,14 @@ def draw(block):
 
     # REPLICA PAIR, STEP RESISTOR AND GATE BIAS
     # The pair's two sides alternate over two rows. The feed's copies and diode sit beside the upper
-    # one, which shares the feed row's tracks for vgt and the gate line.
+    # one, which shares the feed row's tracks for vgt and the gate line. Three of the code-9 load's
+    # seven units stand among nd's copies, so that the load follows nd's gradient too.
     block.row(["tap", "dummy", "Xpaira_1", "Xpairb_1", "Xpaira_2", "Xpairb_2", "Xpaira_3", "dummy", "tap",
                "Xload1", "Xload2", "Xload3", "Xload4", "Xloadpass", "Xloadoff", "tap", "Xrt1", "Xrt2", "Xfwdan",
                "Xrevan", "Xgateaoff", "Xs7off", "tap"])
     block.row(["tap", "dummy", "Xpairb_3", "Xpaira_4", "Xpairb_4", "Xpaira_5", "Xpairb_5", "dummy", "tap",
-               "Xnm1", "Xnd", "Xnm2", "Xnm3", "Xnsw", "Xnfoff", "tap", "Xvgtoff", "Xvgttopoff", "Xfwdbn", "Xrevbn",
-               "Xgateboff", "Xdboff", "tap"])
+               "Xnm1", "Xload5", "Xnm2", "Xnd", "Xload6", "Xnm3", "Xload7", "Xnsw", "Xnfoff", "tap",
+               "Xvgtoff", "Xvgttopoff", "Xfwdbn", "Xrevbn", "Xgateboff", "Xdboff", "tap"])
     feed = [f"Xfeed{index}" for index in range(1, 13)]
     block.row(["tap", *feed[0:2], "Xpg1", *feed[2:4], "tap", *feed[4:6], "Xpg2", *feed[6:8], "tap",
                *feed[8:10], "Xpg3", *feed[10:12], "tap"], shared=True)

@@ -90,10 +90,16 @@ Xrefp s8 ref_n testi vdd sg13_lv_pmos w=16u l=0.3u as=5.44p ad=5.44p ps=32.68u p
 * add to the step.
 Xloadpass ldg ref nf vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; gate line only
 Xloadoff ldg ref_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; off outside code 9
-Xload1 vgt ldg vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; four double copies of nd, I_core
-Xload2 vgt ldg vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xload3 vgt ldg vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Xload4 vgt ldg vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The load is made of nd's own unit, and of seven rather than eight, because each copy's drain sits
+* about 0.4 V above nd's and carries 5 to 20% more. Wider copies carried 1.4 I_core when slow and
+* cold, which left the servo's shunt next to no current and its loop without margin.
+Xload1 vgt ldg vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; nd's unit
+Xload2 vgt ldg vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xload3 vgt ldg vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xload4 vgt ldg vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xload5 vgt ldg vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xload6 vgt ldg vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xload7 vgt ldg vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * GATE BIAS
 * A single VP finger runs at all times into a local NMOS diode, so that no VP finger is

@@ -126,7 +126,9 @@ and the model; the tester procedure is `doc/tester.rst`.
 | OTA loop phase margin | 45° | 50.3° (fast, −40 °C) | `loop` |
 | OTA loop phase margin, each of 30 mismatch samples at fast, −40 °C (project) | 45° | 47.4° (sample 21) | `loop_mismatch` |
 | follower loop phase margin (project) | 45° | 57.7° (fast, 125 °C) | `follow` |
-| tail servo loop phase margin (project) | 45° | 83.0° (slow, 125 °C) | `servo` |
+| tail servo loop phase margin in code 7, on its own bench (project) | 45° | 83.0° (slow, 125 °C) | `servo` |
+| tail servo loop phase margin in code 9, whole IP, both temperature ends (project) | 45° | 87.3° (slow, 125 °C) | `servo_ip` |
+| the same, each of 30 mismatch samples at slow, −40 °C (project) | 45° | 86.8° (sample 22) | `servo_ip` |
 | output compliance, within 1% of the current at 0.6 V (project) | 0.45 V | 0.318 V (slow, 125 °C) | `compliance` |
 | compliance margin under the next stage's pin voltage (project) | 20 mV | 37.6 mV (slow, 125 °C, the DAC outputs) | `compliance` |
 | lowest modulator input common mode (project) | 0.9 V | 0.747 V (slow, 125 °C) | `compliance` |
@@ -154,7 +156,7 @@ row reads. The figures are from the same CI run. The schematic column is the ben
 | `celgm_bank` | 76.0 × 190.6 µm | sinks within 5% after run rises, at most 2 µs | 0.672 µs (fast); 0.651 µs typical | 0.641 µs |
 | | | worst of eight outputs against their mean, at most 1% | 0% (no mismatch drawn) | |
 | `celgm_test` | 115.8 × 245.0 µm | TESTI within 0.01% after entering code 7, at most 10 µs | 4.70 µs (typical) | 4.52 µs |
-| `celgm_servo` | 49.9 × 99.3 µm | servo loop phase margin, both temperature ends, at least 45° | 83.0° (slow, 125 °C) | 86.6° (27 °C; extracted 86.0°) |
+| `celgm_servo` | 49.9 × 99.3 µm | servo loop phase margin in code 7, both temperature ends, at least 45° | 83.0° (slow, 125 °C) | 86.6° (27 °C; extracted 86.0°) |
 | `celgm_follow` | 25.7 × 62.3 µm | follower loop phase margin, both temperature ends, at least 45° | 57.7° (fast, 125 °C) | 60.6° (27 °C; extracted 59.9°) |
 
 Each first row takes its limit from the whole IP: the loop's 45° (`doc/notes/block-loop-stand-in.md`), the 2 µs

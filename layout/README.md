@@ -81,7 +81,7 @@ Slt.c on the TopMetal1. LVS still sees a cap_cmim of the drawn w and l, top plat
 | `celgm_core` | the nulling resistor's ten units, the two Miller plates facing them, two rows of four plates on A, R_S with the power-down NMOS, six rows of three M1 or M2 units, MP1 and MP2 common-centroid over two rows, and Xmvp with the ties of A and B |
 | `celgm_servo` | two rows of two 22 um Miller plates facing each other, the mirror load with its dummies, Xmb, the shunt and its limiter with the nulling resistor lying at the end, the five ties, the PMOS input pair with its dummies in a well on the tail, the head cut beside the tail-bias pair with its dummies |
 | `celgm_follow` | the foot cut and the tail beside the input pair with its dummies, the mirror load with its dummies, the four ties, the four source fingers, the Miller plate |
-| `celgm_test` | the linger's four plates and the delay plate, the target's four plates facing them, the divider, linger, delay and bias resistors with the divider's switches and the logic's NMOS, the logic's, cut, dump and polarity PMOS with Xrepp, the replica pair over two rows (dummy A B A B A dummy, then dummy B A B A B dummy) with R_t, the code 9 load, the feed's copies and diode and the polarity NMOS beside it, the feed's twelve fingers and three diodes, the mux NMOS and PMOS on one shared channel with the step and reference switches first, and Xcopy alone at the top |
+| `celgm_test` | the linger's four plates and the delay plate, the target's four plates facing them, the divider, linger, delay and bias resistors with the divider's switches and the logic's NMOS, the logic's, cut, dump and polarity PMOS with Xrepp, the replica pair over two rows (dummy A B A B A dummy, then dummy B A B A B dummy) with R_t, four units of the code 9 load, the feed's copies and diode among the load's other three and the polarity NMOS beside them, the feed's twelve fingers and three diodes, the mux NMOS and PMOS on one shared channel with the step and reference switches first, and Xcopy alone at the top |
 
 In the core, a unit of M1 or M2 is nine devices in one row. The six rows hold three units each, with M1's two
 units in the middle column of the two middle rows, so M1 and M2 have one centroid. Every other unit of R_S and of

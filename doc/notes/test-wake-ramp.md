@@ -59,8 +59,8 @@ the servo drives it from the first moment it has control.
   gates are near vdd. The pair is then in triode, and the servo gets no feedback until vgt has fallen by about
   0.2 V. It winds up meanwhile and then crosses that region at a speed that goes with the square root of the
   Miller capacitance over its input gm. With 1 pF it crossed in about 100 ns (0.090% at fast, -40 C).
-- `Xcodenine` ties the divider's tap four units above the bottom to vss in code 9. The code 9 load (four 4/2 um
-  copies of the feed's NMOS diode) hangs on vgt, not vgb. On vgb its leakage when hot passed through R_t and
+- `Xcodenine` ties the divider's tap four units above the bottom to vss in code 9. The code 9 load (copies of the
+  feed's NMOS diode) hangs on vgt, not vgb. On vgb its leakage when hot passed through R_t and
   moved `tester_error_pct` at typical, 125 C from -0.38% to +0.21%.
 - The divider's top is drain A itself and its cut is at the bottom, on `active`, with a pull-down in power-down.
   The target follows drain A while idle and no current flows.
