@@ -344,3 +344,9 @@ a bench of ``signoff/celgm.toml``, run by ``signoff sim`` while designing and by
      - serious
      - The code-9 load is seven of nd's units, so the shunt keeps its code-7 current.
      - ``servo_code9``, ``servo_code9_mismatch``
+   * - DR49
+     - Documents claimed more than their runs held: the outputs' move on waking, the decoder's power-down share,
+       the tester's error and the rows' source.
+     - minor
+     - Each names its conditions; the source is read from the run.
+     - ``tests/test_datasheet.py``

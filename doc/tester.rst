@@ -72,13 +72,19 @@ figures in the same run at every corner:
 
 The own row ``tester_error`` holds this error within ±1% at every corner and temperature end.
 
+This is the systematic error at the corners alone. It holds neither the device noise of the reading nor
+mismatch. ngspice's transient is noiseless, and a single reading averaged over 2 µs still scatters by a part of
+the tabled error, which has not been estimated. Mismatch between the replica pair and the client is not yet in
+the model or a row (``signoff/pending``), and in 8 mismatch samples of the ``gmr`` deck at typical the tester read
+−1.12 to +0.80% from each sample's own client (``signoff sim``, commit dd7d35f).
+
 Limits
 ------
 
-A part must meet these at 27 °C and 1.20 V. The gm·R limits leave room for the part's own drift over temperature
-and supply and for the tester's error, so that a part inside them stays within ±6% of the typical 1.2252 at every
-temperature and supply. The drift is taken from the model's records at the three corners, and the tester's error
-from the table above.
+A part must meet these at 27 °C and 1.20 V. The gm·R limits are ±6% of the typical 1.2252, narrowed by the part's
+own drift over temperature and supply and by the tester's error in the table above, and by nothing else. The drift
+is taken from the model's records at the three corners. A part inside the limits stays within ±6% at every
+temperature and supply only as far as the reading's noise and the pair's mismatch against the client allow.
 
 .. include:: tester_limits.rst
 

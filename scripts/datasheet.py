@@ -8,13 +8,13 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-WHOLE_IP = "transistors: extracted core, OTA, start-up, bank; schematic test block, servo and follower"
-SOURCES = {
-    "top": WHOLE_IP, "gmr": WHOLE_IP, "testi": WHOLE_IP, "mismatch": WHOLE_IP, "noise": WHOLE_IP,
-    "loop": WHOLE_IP, "linereg": WHOLE_IP, "compliance": WHOLE_IP,
-    "loop_mismatch": "transistors: extracted core, OTA, start-up and bank without the rest of the IP",
-    "follow": "transistors: schematic follower",
-    "servo": "transistors: schematic servo and its feed",
+# SOURCES
+# Each row's source names the cells that one run of its bench simulated, as that run's cells.spice lists them,
+# so that it says what the run used. Benches that simulate no cell are named here.
+CELL_WORDS = {"celgm_core": "core", "celgm_ota": "OTA", "celgm_startup": "start-up", "celgm_bank": "bank",
+              "celgm_test": "test block", "celgm_follow": "follower", "celgm_servo": "servo"}
+BENCH_NOTES = {"loop_mismatch": "without the rest of the IP", "servo": "with its feed written in the deck"}
+FIXED_SOURCES = {
     "rnoise": "one rppd unit",
     "model": "model against the gmr deck",
     "logic": "RTL in Icarus",
@@ -84,9 +84,55 @@ def spec_row(config, name):
     raise DatasheetError(f"{config}: no row {name}")
 
 
-def row_sources(config):
+def words(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def cells_used(path):
+    """The project's cells of a run's cells.spice by kind (extracted or schematic), and the number of kit cells."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such netlist")
+    lines = path.read_text().splitlines()
+    kinds, kit = {"extracted": [], "schematic": []}, 0
+    for previous, line in zip([""] + lines, lines):
+        if not line.lower().startswith(".subckt"):
+            continue
+        name = line.split()[1]
+        if previous == f"* {name}, extracted by Magic":
+            kind = "extracted"
+        elif previous == f"* {name}":
+            kind = "schematic"
+        else:
+            raise DatasheetError(f"{path}: subcircuit {name} is not under its name line")
+        if name in CELL_WORDS:
+            kinds[kind].append(CELL_WORDS[name])
+        elif kind == "extracted":
+            raise DatasheetError(f"{path}: extracted subcircuit {name} is none of the project's cells")
+        else:
+            kit += 1
+    if not kinds["extracted"] and not kinds["schematic"] and not kit:
+        raise DatasheetError(f"{path}: no subcircuit")
+    return kinds, kit
+
+
+def bench_source(spec, bench):
+    """What one run of the bench simulated, in words."""
+    if bench in FIXED_SOURCES:
+        return FIXED_SOURCES[bench]
+    netlists = sorted((spec / bench).glob("*/cells.spice"))
+    if not netlists:
+        raise DatasheetError(f"{spec / bench}: no run with a cells.spice")
+    kinds, kit = cells_used(netlists[0])
+    parts = [f"{kind} {words(names)}" for kind, names in kinds.items() if names]
+    if kit:
+        parts.append(f"the kit's SPICE netlists of {kit} standard cell{'s' if kit > 1 else ''}")
+    text = "transistors: " + "; ".join(parts)
+    return f"{text}, {BENCH_NOTES[bench]}" if bench in BENCH_NOTES else text
+
+
+def row_benches(config):
     """The bench of every row, by its 'about' text."""
-    return {spec["about"]: SOURCES.get(spec["figure"].split(".")[0], "see the row") for spec in spec_rows(config)}
+    return {row["about"]: row["figure"].split(".")[0] for row in spec_rows(config)}
 
 
 # TABLES
@@ -111,7 +157,7 @@ def place(run):
 
 
 def rows_table(spec, config):
-    sources = row_sources(config)
+    benches, sources = row_benches(config), {}
     rows = markdown_rows(spec / "table.md")
     measured = {row["Row"] for row in rows if row["Worst"]}
     for name in STATED_ROWS:
@@ -119,9 +165,13 @@ def rows_table(spec, config):
             raise DatasheetError(f"{spec / 'table.md'}: the row {name} has no figure")
     body = []
     for row in rows:
+        if row["Row"] not in benches:
+            raise DatasheetError(f"{spec / 'table.md'}: the row '{row['Row']}' is in no configuration read")
+        bench = benches[row["Row"]]
+        if bench not in sources:
+            sources[bench] = bench_source(spec, bench)
         figure = f"{row['Worst']} {row['Unit']}".strip() if row["Worst"] else "not measured"
-        body.append([row["Row"], row["Limit"], figure, row["Where"] or "none", row["Status"],
-                     sources.get(row["Row"], "see the row")])
+        body.append([row["Row"], row["Limit"], figure, row["Where"] or "none", row["Status"], sources[bench]])
     return list_table("Rows of the specification and the project", ["Row", "Limit", "Figure", "Where", "Status", "Source"],
                       body, [30, 14, 10, 12, 14, 20])
 

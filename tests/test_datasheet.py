@@ -32,11 +32,63 @@ def test_printed_figures(tmp_path):
         datasheet.printed(tmp_path / "none.log")
 
 
+CELLS = """* The cells of bench gmr
+* celgm_core, extracted by Magic
+.subckt celgm_core vdd vss vp a b run run_n
+.ends
+* celgm_test
+.subckt celgm_test vdd vss
+.ends
+* celgm_servo, extracted by Magic
+.subckt celgm_servo vdd vss
+.ends
+* sg13g2_inv_1
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+"""
+
+
+def cell_runs(folder):
+    for bench, text in (("gmr", CELLS), ("loop_mismatch", CELLS.split("* celgm_test")[0])):
+        (folder / bench / "typ").mkdir(parents=True)
+        (folder / bench / "typ" / "cells.spice").write_text(text)
+
+
 def test_rows_table_names_the_source(tmp_path):
     (tmp_path / "table.md").write_text(TABLE)
+    cell_runs(tmp_path)
     text = datasheet.rows_table(tmp_path, datasheet.ROOT / "signoff" / "celgm.toml")
     assert "     - 1.2304\n" in text and "     - not measured\n" in text and "     - 48.609 deg\n" in text
-    assert datasheet.WHOLE_IP in text and "routed decoder, OpenROAD" in text
+    assert ("     - transistors: extracted core and servo; schematic test block; the kit's SPICE netlists of 1 standard"
+            " cell\n" in text)
+    assert "     - transistors: extracted core, without the rest of the IP\n" in text
+    assert "routed decoder, OpenROAD" in text
+
+
+def test_cells_used_reads_each_kind(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    kinds, kit = datasheet.cells_used(tmp_path / "cells.spice")
+    assert kinds == {"extracted": ["core", "servo"], "schematic": ["test block"]} and kit == 1
+
+
+def test_garbled_or_missing_cells_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no such netlist"):
+        datasheet.cells_used(tmp_path / "cells.spice")
+    (tmp_path / "cells.spice").write_text(CELLS.replace("* celgm_test\n", ""))
+    with pytest.raises(datasheet.DatasheetError, match="celgm_test is not under its name line"):
+        datasheet.cells_used(tmp_path / "cells.spice")
+    (tmp_path / "cells.spice").write_text(CELLS.replace("* sg13g2_inv_1", "* sg13g2_inv_1, extracted by Magic"))
+    with pytest.raises(datasheet.DatasheetError, match="none of the project's cells"):
+        datasheet.cells_used(tmp_path / "cells.spice")
+    (tmp_path / "cells.spice").write_text("* The cells of bench gmr\n")
+    with pytest.raises(datasheet.DatasheetError, match="no subcircuit"):
+        datasheet.cells_used(tmp_path / "cells.spice")
+
+
+def test_bench_without_a_run_fails(tmp_path):
+    (tmp_path / "table.md").write_text(TABLE)
+    with pytest.raises(datasheet.DatasheetError, match="no run with a cells.spice"):
+        datasheet.rows_table(tmp_path, datasheet.ROOT / "signoff" / "celgm.toml")
 
 
 def test_garbled_table_fails(tmp_path):

@@ -44,14 +44,19 @@ replica pair, the step resistor R_t = R/22 and the transmission gates that steer
 drain A, and a follower holds drain B at drain A. Outside those codes the test block is idle. Its gate line then
 sits at vdd and the replica pair holds its tail from drain A, so its two bank sinks stay in saturation, and on
 waking the servo walks them down to their working levels over about a microsecond. The other outputs therefore
-move by less than 0.1% when the block wakes or idles. The decoder is placed and
-routed by the OpenROAD flow as part of the build, and the benches simulate its final netlist as the kit cells'
-transistors. Its ports are unbuffered and its 45 signal pins lie on its west edge, facing the test block. The
-`top` bench holds its share of the power-down current at 0.4 µA through a copy of the routed decoder on the same
-controls, fed from a supply of its own. The copy draws the cells' own current but not the gate leakage of the
-switches that the real decoder drives, which the `shares` bench's split supplies put at 4 nA at the fast corner
-and 125 °C. The figures in this section come from the CI run
-named under Results (every analog block extracted), and the spread of gm·R from `make scan`.
+move by less than 0.1% when the block wakes from code 0 into code 7 and idles from code 9 back into code 0, the
+order in which the `gmr` bench steps. Waking straight from code 0 into code 9 moves them by more than 0.1% (0.17%
+at fast, −40 °C). The decoder is placed and routed by the OpenROAD flow as part of the build, and the benches
+simulate its final netlist as the kit cells' transistors. Its ports are unbuffered and its 45 signal pins lie on
+its west edge, facing the test block. The `top` bench holds its share of the power-down current at 0.4 µA with
+TSEL at 0, through a copy of the routed decoder on the same controls, fed from a supply of its own. With TSEL at
+3, 7, 11, 14 or 15 the decoder draws more than 0.4 µA in power-down at the fast corner and 125 °C (at most
+0.434 µA), while the whole IP stays under the specification's 2 µA at every code. The copy draws the cells' own
+current but not the gate leakage of the switches that the real decoder drives, which the `shares` bench's split
+supplies put at 4 nA at the fast corner and 125 °C. The figures in this section come from the CI run named under
+Results (every analog block extracted) and the spread of gm·R from `make scan`. The figures for waking into code 9
+and for power-down at other codes come from `signoff sim` runs on commit dd7d35f, of a scratch copy of the `gmr`
+deck that selects code 9 from code 0 and of the whole IP's `.op` in power-down at each code.
 
 The sizing of the core is in `doc/core_sizing.rst`, the review of the plan in `doc/design_review.rst`,
 the crossed corners in `doc/crossed_corners.md`, and each design failure met on the way in `doc/notes/`.
@@ -110,14 +115,14 @@ and the model; the tester procedure is `doc/tester.rst`.
 | tester's read against the client (project) | ±1% | −0.37% (typical, 125 °C) | `gmr` |
 | replica tail voltage (project) | 0.38 V | 0.450 V (slow, −40 °C) | `gmr` |
 | replica drain A's V_DS (project) | 0.3 V | 0.321 V (slow, 125 °C) | `gmr` |
-| outputs' move while the test block wakes or idles (project) | 0.1% | 0.075% (fast, −40 °C) | `gmr` |
+| outputs' move while the test block wakes from code 0 into code 7 and idles from code 9 into code 0 (project) | 0.1% | 0.075% (fast, −40 °C); waking straight into code 9 moves them by more than 0.1% | `gmr` |
 | worst output against 20 µA | 2% | 0.15% | `top` |
 | worst output against the mean of six, both temperature ends | 1% | 0.28% (slow, 125 °C) | `top` |
 | start-up after the supply passes 1.08 V, both temperature ends | 2 µs | 0 µs at every corner (settled before t0); smallest final current 12.9 µA (fast, −40 °C) | `top` |
 | restart after power-down release (project) | 2 µs | 0.78 µs (fast) | `top` |
 | supply current, outputs included | 400 µA | 231 µA | `top` |
 | power-down supply current, fast corner | 2 µA | 1.35 µA | `top` |
-| decoder's share of it, through a copy (project) | 0.4 µA | 0.378 µA | `top` |
+| decoder's share of it with TSEL at 0, through a copy (project) | 0.4 µA | 0.378 µA; TSEL at 3, 7, 11, 14 and 15 exceed 0.4 µA | `top` |
 | σ(ΔI/I), `tail_i1` against `dac_q` | 1.5% | 0.68% (30 samples) | `mismatch` |
 | σ(gm·R)/gm·R before trim (project) | 1% | **1.110% (30 samples), unmet**; 0.791% over 300 samples (`signoff sim`, commit de4fc67); model 0.77% (1,000 samples) | `mismatch`, `model` |
 | output noise at 1 MHz | 10 pA/√Hz | 6.65 pA/√Hz | `noise` |
