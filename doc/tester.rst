@@ -11,7 +11,7 @@ two codes. R_t is made of the same rppd unit as the product's resistance R, with
 and neither the absolute resistance nor the absolute current has to be known. The same pad reads each of the six
 outputs in codes 1 to 6.
 
-The figures here come from the CI sign-off run of commit ae4e8f4 on a clean clone, with every analog block
+The figures here come from the CI sign-off run of commit d4dcb2e on a clean clone, with every analog block
 extracted (capacitance only) and the decoder's kit cells from their SPICE netlists. The drift over temperature and supply that the limits allow for comes from the model.
 
 Set-up

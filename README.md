@@ -97,7 +97,7 @@ on entering code 7, so the first reading waits longer than the others (`doc/test
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit ae4e8f4. The seven block configurations ended
+The figures below come from the clean-clone CI run of commit d4dcb2e. The seven block configurations ended
 SIGNOFF PASS and `signoff/celgm.toml` SIGNOFF OPEN, with `gmr_mismatch` unmet and listed in `signoff/pending`.
 Every analog block (core, OTA, start-up, bank, test block, servo and follower) is simulated from its extracted
 layout (capacitance only), and the decoder's kit cells from their SPICE netlists. The wires between the blocks
@@ -124,7 +124,7 @@ and the model; the tester procedure is `doc/tester.rst`.
 | power-down supply current, fast corner | 2 µA | 1.35 µA | `top` |
 | decoder's share of it with TSEL at 0, through a copy (project) | 0.4 µA | 0.378 µA; TSEL at 3, 7, 11, 14 and 15 exceed 0.4 µA | `top` |
 | σ(ΔI/I), `tail_i1` against `dac_q` | 1.5% | 0.68% (30 samples) | `mismatch` |
-| σ(gm·R)/gm·R before trim (project) | 1% | **1.110% (30 samples), unmet**; 0.791% over 300 samples (`signoff sim`, commit de4fc67); model 0.77% (1,000 samples) | `mismatch`, `model` |
+| σ(gm·R)/gm·R before trim (project) | 1% | **1.097% (30 samples), unmet**; 0.791% over 300 samples (`signoff sim`, commit de4fc67); model 0.77% (1,000 samples) | `mismatch`, `model` |
 | output noise at 1 MHz | 10 pA/√Hz | 6.65 pA/√Hz | `noise` |
 | largest output noise from 0.1 to 10 MHz (project) | 10 pA/√Hz | 8.93 pA/√Hz | `noise` |
 | TESTI against the selected output, both temperature ends | 2% | 1.01% (slow, 125 °C, TESTI at 0.8 V) | `testi` |
@@ -160,7 +160,7 @@ row reads. The figures are from the same CI run. The schematic column is the ben
 | | | injector current while the core runs, at most 10 nA | 4.6 nA (fast) | |
 | `celgm_bank` | 76.0 × 190.6 µm | sinks within 5% after run rises, at most 2 µs | 0.672 µs (fast); 0.651 µs typical | 0.641 µs |
 | | | worst of eight outputs against their mean, at most 1% | 0% (no mismatch drawn) | |
-| `celgm_test` | 115.8 × 245.0 µm | TESTI within 0.01% after entering code 7, at most 10 µs | 4.70 µs (typical) | 4.52 µs |
+| `celgm_test` | 115.8 × 245.5 µm | TESTI within 0.01% after entering code 7, at most 10 µs | 4.70 µs (typical) | 4.52 µs |
 | `celgm_servo` | 49.9 × 99.3 µm | servo loop phase margin in code 7, both temperature ends, at least 45° | 83.0° (slow, 125 °C) | 86.6° (27 °C; extracted 86.0°) |
 | `celgm_follow` | 25.7 × 62.3 µm | follower loop phase margin, both temperature ends, at least 45° | 57.7° (fast, 125 °C) | 60.6° (27 °C; extracted 59.9°) |
 
@@ -218,7 +218,7 @@ On a fresh machine, these two commands do all of the set-up:
 
 | Command | What it does |
 |---|---|
-| `make setup results` | installs the Python packages, builds the decoder and the layouts, runs every bench at typical and 27 °C side by side and prints the table of figures (2 min 21 s and 13.9 CPU-minutes on 8 cores, in a clean clone of commit ae4e8f4 with an empty HOME, the build and the decoder's flow included; over the plan's two minutes and listed in `signoff/pending`, `doc/notes/results-time-extracted-test.md`) |
+| `make setup results` | installs the Python packages, builds the decoder and the layouts, runs every bench at typical and 27 °C side by side and prints the table of figures (5 min 36 s and 29.5 CPU-minutes on 8 cores, in a clean clone of commit d4dcb2e with an empty HOME, the build and the decoder's flow included; over the plan's two minutes and listed in `signoff/pending`, `doc/notes/results-time-extracted-test.md`) |
 | `make setup check` | installs the Python packages, builds, runs the project's pytest tests and Magic's DRC, and then `signoff run` on every configuration in `signoff/`, side by side |
 
 Other targets, none of them in CI:
@@ -235,13 +235,13 @@ Other targets, none of them in CI:
 | `make plots`, `make datasheet-tables` | the plots and generated tables of `doc/` from a finished sign-off run |
 
 CI runs `.ci/run`, which checks the tools, runs `make setup`, `make all` and `make check`, and prints
-`signoff/pending`. Its last run, of commit ba25d25 on a clean clone with an empty HOME, took 9 min 29 s on 8
-cores: 56 s for the build, the decoder's flow and the seven layouts included, and 8 min 31 s for the check
+`signoff/pending`. Its last run, of commit d4dcb2e on a clean clone with an empty HOME, took 20 min 33 s on 8
+cores: 114 s for the build, the decoder's flow and the seven layouts included, and 18 min 37 s for the check
 (pytest, Magic's DRC and the eight `signoff run`s side by side). The seven block configurations ended SIGNOFF
-PASS and `signoff/celgm.toml` SIGNOFF OPEN on `gmr_mismatch` alone, with the same figures as the run of ae4e8f4
-that the tables come from, which took 8 min 23 s; only documents and `signoff/pending` changed between the two.
-The benches' time and what cut it are in `doc/notes/bench-run-time.md` and
-`doc/notes/results-time-extracted-test.md`.
+PASS and `signoff/celgm.toml` SIGNOFF OPEN on `gmr_mismatch` alone. That is over the plan's 20 minutes and is
+listed in `signoff/pending`: the machine of that run took 2.3 times as long for the same `gmr` deck as the
+machine of the earlier runs (9 min 29 s for ba25d25), and the `servo_ip` rows add 36 whole-IP runs of 42 s each. The benches'
+time and what cut it are in `doc/notes/bench-run-time.md` and `doc/notes/results-time-extracted-test.md`.
 
 ## Layout of the project
 

@@ -102,7 +102,7 @@ Magic extracts the body of every rppd as a net of its own, which signoff ties to
 (`Rfloat`). The body's capacitance to the substrate therefore reaches neither end of the resistor in simulation
 (26 fF on the core's Xrz, under 2 fF on each R_S unit).
 
-Results of `signoff run signoff/celgm_BLOCK.toml` and `make magic-drc` in the CI run of commit ae4e8f4. Wiring is
+Results of `signoff run signoff/celgm_BLOCK.toml` and `make magic-drc` in the CI run of commit d4dcb2e. Wiring is
 the sum of the capacitors in the extracted netlist:
 
 | Block | Size | DRC (KLayout, Magic) | LVS | Wiring |
@@ -111,6 +111,6 @@ the sum of the capacitors in the extracted netlist:
 | `celgm_ota` | 66.9 um x 59.6 um | 0, 0 | match | 300 fF |
 | `celgm_bank` | 76.0 um x 190.6 um | 0, 0 | match | 1001 fF |
 | `celgm_core` | 109.5 um x 220.9 um | 0, 0 | match | 991 fF |
-| `celgm_test` | 115.8 um x 245.0 um | 0, 0 | match | 1835 fF |
+| `celgm_test` | 115.8 um x 245.5 um | 0, 0 | match | 1850 fF |
 | `celgm_servo` | 49.9 um x 99.3 um | 0, 0 | match | 167 fF |
 | `celgm_follow` | 25.7 um x 62.3 um | 0, 0 | match | 83 fF |

@@ -35,3 +35,13 @@ Tried:
 
 We have not found which of the test block's coupling capacitors add most of the fill-in. The main job's time
 stays listed in `signoff/pending` (`results_time`) until the cost is cut without losing coverage.
+
+## Timed again with the servo's code-9 rows
+
+The clean clone of d4dcb2e, which adds the `servo_ip` bench (one run in `make results`, 36 in CI), took 5 min 36 s
+and 29.5 CPU-minutes for `make setup results` and 20 min 33 s for `.ci/run`, on 8 cores of another machine. That
+machine ran the same kept `gmr` deck at typical, 27 C, in 129 s of analysis with 10,470 iterations, 98.3 s of
+matrix load and 20.8 s of factoring, against 55.9 s, 10,636, 37.3 s and 12.4 s above, so most of the rise is the
+machine. One `servo_ip` run takes 42 s alone there, an `.op` and two `.ac` sweeps that each solve the operating
+point again by gmin stepping. Both times stay listed in `signoff/pending` (`results_time`, `ci_time`).
+
