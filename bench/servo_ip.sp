@@ -10,8 +10,8 @@
 .include ../build/spice/celgm_decode.spice
 .include loads.inc
 .param vdd=1.2 vtesti=0.8 client_step=0 code=9
-* Straight to gmin stepping: the whole IP's direct Newton solve fails at every corner and costs
-* twice as long first, and each .ac below solves the operating point again.
+* Straight to gmin stepping, because Newton alone does not converge from the zero start and trying it
+* first doubled the time of each operating point, which each .ac below solves again.
 .options method=gear noopiter
 
 * SUPPLY THROUGH 1 OHM

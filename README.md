@@ -253,7 +253,7 @@ time and what cut it are in `doc/notes/bench-run-time.md` and `doc/notes/results
 | `flow/` | the OpenROAD-flow-scripts configuration of the decoder |
 | `layout/` | one short file a drawn block, the rows module that places and wires them with gdstk, and its own README |
 | `bench/` | ngspice decks, one a bench, the loads of the outputs, and the decoder's Icarus bench in `bench/logic/` |
-| `scripts/` | gm/ID tables, the core scan, the bench figures, the model, logic and flow benches, the crossed corners, PCells, Magic's DRC, the decoder's flow, netlist conversion, plots and the datasheet's tables |
+| `scripts/` | gm/ID tables, the core scan, the bench figures, the model, logic and flow benches, the crossed corners, PCells, Magic's DRC, the decoder's flow, netlist conversion, the top opened at the servo's output for its probe, plots and the datasheet's tables |
 | `signoff/` | the locked limits, the project's configurations and the pending list |
 | `tests/` | pytest tests of the scripts, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, tester procedure, sizing, design review, crossed corners, plots, layout pictures and notes |
