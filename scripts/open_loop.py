@@ -4,7 +4,6 @@ The pin gets a net of its own, and that net and the pin's old net both become po
 copy, so that a bench closes the loop through its probe between them."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
